@@ -52,7 +52,7 @@ def includes(env):
     return lines
 
 
-def powerup_deck(env, vdd, temp):
+def powerup_deck(env, name, vdd, temp):
     half = vdd / 2
     lines = ["* crown-trim power-up with the SAR in co-simulation"] + includes(env) + dut_lines(f"pwl(0 0 {RAMP} {vdd})")
     lines += [
@@ -79,7 +79,7 @@ def powerup_deck(env, vdd, temp):
         f"set temp={temp}",
         "save " + " ".join(PROBES),
         f"tran 10n {STOP}",
-        "wrdata powerup.txt " + " ".join(PROBES),
+        f"wrdata {name}.txt " + " ".join(PROBES),
         ".endc",
         ".end",
     ]
@@ -120,9 +120,8 @@ def ngspice(folder, name, deck):
 
 
 def powerup(env, folder, name, vdd, temp):
-    ngspice(folder, name, powerup_deck(env, vdd, temp))
-    data = measure.read_wrdata(folder / "powerup.txt", PROBES)
-    (folder / "powerup.txt").rename(folder / f"{name}.txt")
+    ngspice(folder, name, powerup_deck(env, name, vdd, temp))
+    data = measure.read_wrdata(folder / f"{name}.txt", PROBES)
     t = data["scale"]
     # the supply is taken ahead of its source impedance, which a 1.62 V corner would never cross
     supply, ready, vref = data["v(sup)"], data["v(ready)"], data["v(vref)"]
