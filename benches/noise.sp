@@ -17,27 +17,29 @@ op
 print v(vref)
 let vref_op = v(vref)
 set vref_op = $&vref_op
-let r2_unit_ohm = @r.xdut.xsplit.xcore.xr2_1.rbody[resistance]
-set r2_unit_ohm = $&r2_unit_ohm
+let rf_body_ohm = @r.xdut.xsplit.xfilter.xrf.x0.rbody[resistance]
+set rf_body_ohm = $&rf_body_ohm
 noise v(vref) vsup dec 20 10 100k 1
 
-* one body of r2 at 10 Hz against its thermal noise, which reaches vref whole
-* below the pole that the filter capacitor puts on vout
+* the body of the filter resistor at 10 Hz against its thermal noise, which
+* reaches vref whole because no current flows in it below the filter pole. It is
+* the same 1.41 um res_high_po as every core unit, whose array names (xr2[1])
+* the @ syntax can't read.
 setplot noise1
-let r2_unit_nv = 1e9*onoise_r.xdut.xsplit.xcore.xr2_1.rbody[0]
-let r2_thermal_nv = 1e9*sqrt(4*1.380649e-23*($temp + 273.15)*$r2_unit_ohm)
-let r2_ratio = r2_unit_nv/r2_thermal_nv
-echo "r2_unit_nv = $&r2_unit_nv"
-echo "r2_thermal_nv = $&r2_thermal_nv"
+let rf_body_nv = 1e9*onoise_r.xdut.xsplit.xfilter.xrf.x0.rbody[0]
+let rf_thermal_nv = 1e9*sqrt(4*1.380649e-23*($temp + 273.15)*$rf_body_ohm)
+let rf_ratio = rf_body_nv/rf_thermal_nv
+echo "rf_body_nv = $&rf_body_nv"
+echo "rf_thermal_nv = $&rf_thermal_nv"
 
 let vn_uvrms = 1e6*noise2.onoise_total
 if $vref_op < 0.7 | $vref_op > 0.9
   echo "vref is $vref_op V at the operating point, the reference is not running"
 else
-  if r2_ratio > 0.9 & r2_ratio < 1.1
+  if rf_ratio > 0.9 & rf_ratio < 1.1
     echo "vn_uvrms = $&vn_uvrms"
   else
-    echo "r2 body noise at vref is $&r2_ratio of its thermal noise, so the resistors are not noisy"
+    echo "rf body noise at vref is $&rf_ratio of its thermal noise, so the resistors are not noisy"
   end
 end
 .endc
