@@ -71,7 +71,7 @@ make check      # installs pytest and numpy, builds everything, runs the tests a
 
 | path | contents |
 |---|---|
-| `design/xschem/` | leaf cells as xschem schematics, typed out by `draw.py` from the cell tables `ct_*.py` |
+| `design/xschem/` | leaf cells as xschem schematics (`ct_startup` is still typed out by `draw.py` from its table `ct_startup.py`), and the netlist check of the drawn cells |
 | `design/spice/` | `ct_amp` and `ct_analog`, hand-written SPICE above the leaf cells |
 | `design/rtl/` | the calibration SAR in SystemVerilog and its co-simulation wrapper |
 | `benches/` | ngspice decks, the power-up command bench and the measurement code |
