@@ -2,15 +2,18 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/crown_trim.toml
 
-.PHONY: all netlists schematics sar powerup deps test check clean
+.PHONY: all netlists schematics sar layout powerup deps test check clean
 
-all: netlists sar
+all: netlists sar layout
 
 netlists:
 	$(MAKE) -C design/xschem netlists
 
 schematics:
 	$(MAKE) -C design/xschem schematics
+
+layout:
+	$(MAKE) -C layout layout
 
 sar:
 	$(MAKE) -C design/rtl sar_cosim
