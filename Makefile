@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/crown_trim.toml
+CONFIGS := signoff/ct_core.toml signoff/ct_amp_input.toml $(CONFIG)
 
 .PHONY: all netlists provisional schematics sar layout powerup deps test check clean
 
@@ -39,7 +40,7 @@ test:
 # the committed schematics must be what their tables type out
 check: deps schematics all test
 	git diff --exit-code --stat -- design/xschem
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
