@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/crown_trim.toml
 CONFIGS := signoff/ct_core.toml signoff/ct_amp_input.toml $(CONFIG)
 
-.PHONY: all netlists provisional schematics sar layout powerup deps test check clean
+.PHONY: all netlists provisional schematics sar layout pictures powerup deps test check clean
 
 all: netlists provisional sar layout
 
@@ -23,6 +23,9 @@ provisional: netlists
 
 layout:
 	$(MAKE) -C layout layout
+
+pictures:
+	$(MAKE) -C layout pictures
 
 sar:
 	$(MAKE) -C design/rtl sar_cosim

@@ -2,12 +2,18 @@ LAYOUT_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_ROOT ?= $(abspath $(LAYOUT_DIR)/..)
 LAYOUT_BUILD ?= $(PROJECT_ROOT)/build/layout
 MAGIC ?= magic
+PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ct_core ct_amp_input
 
-.PHONY: layout
+.PHONY: layout pictures
 
 layout: $(CELLS:%=$(LAYOUT_BUILD)/%.gds)
+
+# pictures for the datasheet, from the built layouts
+pictures: layout
+	for cell in $(CELLS); do \
+	  $(PYTHON_EXE) $(LAYOUT_DIR)/png.py $(LAYOUT_BUILD)/$$cell.gds $(PROJECT_ROOT)/doc/$$cell.png || exit 1; done
 
 $(LAYOUT_BUILD)/%.gds: $(LAYOUT_DIR)/%.tcl $(LAYOUT_DIR)/draw.tcl
 	@test -f "$(MAGICRC)" || { echo "no magicrc at $(MAGICRC)" >&2; exit 1; }

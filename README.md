@@ -74,6 +74,7 @@ make check      # installs pytest and numpy, builds everything, runs the tests a
 | `design/xschem/` | leaf cells as xschem schematics, typed out by `draw.py` from the cell tables `ct_*.py` |
 | `design/spice/` | `ct_amp` and `ct_analog`, hand-written SPICE above the leaf cells |
 | `design/rtl/` | the calibration SAR in SystemVerilog and its co-simulation wrapper |
+| `layout/` | Magic Tcl scripts of the drawn cells `ct_core` and `ct_amp_input`, and the script that draws their pictures in `doc/` |
 | `benches/` | ngspice decks, the power-up command bench and the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases, and the planted faults |
