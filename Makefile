@@ -3,23 +3,15 @@ PYTHON ?= python3
 CONFIG := signoff/crown_trim.toml
 CONFIGS := signoff/ct_core.toml signoff/ct_amp_input.toml $(CONFIG)
 
-.PHONY: all netlists provisional schematics sar layout pictures powerup deps test check clean
+.PHONY: all netlists schematics sar layout pictures powerup deps test check clean
 
-all: netlists provisional sar layout
+all: netlists sar layout
 
 netlists:
 	$(MAKE) -C design/xschem netlists
 
 schematics:
 	$(MAKE) -C design/xschem schematics
-
-# the drawn cells are matched against their netlists with the 1.41 um resistor
-# unit of the layout and without the estimated wire loads
-provisional: netlists
-	mkdir -p build/provisional
-	for cell in ct_core ct_amp_input; do \
-	  sed -e 's/sky130_fd_pr__res_high_po W=1 L=12/sky130_fd_pr__res_high_po_1p41 L=17.37/' -e '/^Cw/d' \
-	    build/netlist/$$cell.spice > build/provisional/$$cell.spice || exit 1; done
 
 layout:
 	$(MAKE) -C layout layout
