@@ -54,7 +54,7 @@ def problems(schematic, netlist):
         nets.update(head.split()[1:])
 
     for net in sorted(nets):
-        if re.fullmatch(r"net\d+", net):
+        if re.fullmatch(r"net\d+(\[\d+\])?", net):
             found.append(f"net {net} has no label")
     # two labels joined by a wire leave only one of the names in the netlist
     labels = set(re.findall(r"\blab=([A-Za-z_]\w*)(?=[\s}])", schematic.read_text()))

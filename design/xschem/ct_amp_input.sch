@@ -12,13 +12,6 @@ T {lvt in weak inversion, fits 0.6 V
 inputs at 85 C; WL=80 keeps
 0.9 mV sigma} 680 20 0 0 0.2 0.2 {}
 T {matched to MINP} 400 40 0 0 0.2 0.2 {}
-T {common source node} 545 200 0 0 0.2 0.2 {}
-T {from the input switches} 60 100 0 0 0.2 0.2 {}
-T {from the input switches} 900 100 0 0 0.2 0.2 {}
-T {to the second stage
-and trim DAC} 850 -95 0 0 0.2 0.2 {}
-T {mirror gates and
-trim DAC} 260 -95 0 0 0.2 0.2 {}
 N 40 -320 380 -320 {lab=VDD}
 N 380 -320 620 -320 {lab=VDD}
 N 380 -320 380 -250 {lab=VDD}
@@ -30,30 +23,22 @@ N 500 -160 380 -160 {lab=LOADM}
 N 380 -190 380 -160 {lab=LOADM}
 N 380 -160 380 -110 {lab=LOADM}
 N 380 -110 380 -30 {lab=LOADM}
-N 380 -110 200 -110 {lab=LOADM}
-N 200 -110 40 -110 {lab=LOADM}
 N 620 -190 620 -110 {lab=LOADP}
 N 620 -110 620 -30 {lab=LOADP}
-N 620 -110 800 -110 {lab=LOADP}
-N 800 -110 1000 -110 {lab=LOADP}
 N 40 0 160 0 {lab=INM}
 N 160 0 340 0 {lab=INM}
-N 160 0 160 30 {lab=INM}
 N 660 0 880 0 {lab=INP}
 N 880 0 1000 0 {lab=INP}
-N 880 0 880 30 {lab=INP}
 N 380 30 380 90 {lab=TAIL}
 N 380 90 500 90 {lab=TAIL}
 N 500 90 620 90 {lab=TAIL}
 N 620 30 620 90 {lab=TAIL}
 N 620 90 740 90 {lab=TAIL}
-N 500 90 500 130 {lab=TAIL}
 N 40 260 160 260 {lab=VSS}
 N 160 260 500 260 {lab=VSS}
 N 500 260 880 260 {lab=VSS}
-N 160 90 160 260 {lab=VSS}
-N 500 190 500 260 {lab=VSS}
-N 880 90 880 260 {lab=VSS}
+N 620 -110 1000 -110 {lab=LOADP}
+N 380 -110 40 -110 {lab=LOADM}
 C {devices/iopin.sym} 40 -320 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} 40 260 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} 1000 0 0 1 {name=p3 lab=INP sim_pinnumber=3}
@@ -117,30 +102,3 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/capa.sym} 500 160 0 0 {name=Cw1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 800 -80 0 0 {name=Cw2
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 -50 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 200 -80 0 0 {name=Cw3
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 -50 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 880 60 0 0 {name=Cw4
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/capa.sym} 160 60 0 0 {name=Cw5
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}

@@ -6,27 +6,19 @@ S {}
 E {}
 T {mirrors} 260 -560 0 0 0.25 0.25 {}
 T {every resistor is a string of one 1.41/17.37 um unit, so that head and body track} 420 100 0 0 0.25 0.25 {}
-T {gate bus across
-three mirrors} 60 -370 0 0 0.2 0.2 {}
 T {80/20 for 0.1 percent per pair,
 L at the model's 20 um limit} 430 -405 0 0 0.2 0.2 {}
-T {VA to the amplifier
-and start-up} 480 -255 0 0 0.2 0.2 {}
 T {unit emitter, 2.5 uA at 27 C} 320 -112 0 0 0.2 0.2 {}
 T {49 units, R3/R1 = 9.8
 cancels the VBE slope} 575 20 0 0 0.2 0.2 {}
 T {matched to M1} 1030 -405 0 0 0.2 0.2 {}
-T {VB to the amplifier} 1080 -255 0 0 0.2 0.2 {}
 T {5 units, dVBE of 53.8 mV
 gives 2.5 uA} 975 -115 0 0 0.2 0.2 {}
 T {eight units, each
 its own mismatch draw} 982 60 0 0 0.2 0.2 {}
-T {R1 to the eight emitters} 1135 30 0 0 0.2 0.2 {}
 T {R3b, matched to R3a} 1295 -100 0 0 0.2 0.2 {}
 T {0.75 percent narrower than M1
 to centre Vref at 0.800 V} 1630 -405 0 0 0.2 0.2 {}
-T {VOUT to the filter
-and detector} 1680 -255 0 0 0.2 0.2 {}
 T {32 units, 0.800 V
 from 5.8 uA} 1675 -50 0 0 0.2 0.2 {}
 T {ring dummies of the
@@ -39,8 +31,6 @@ N 900 -500 1500 -500 {lab=VDD}
 N 300 -500 300 -410 {lab=VDD}
 N 900 -500 900 -410 {lab=VDD}
 N 1500 -500 1500 -410 {lab=VDD}
-N 40 -450 120 -450 {lab=PGATE}
-N 120 -450 260 -450 {lab=PGATE}
 N 260 -450 860 -450 {lab=PGATE}
 N 860 -450 1460 -450 {lab=PGATE}
 N 260 -450 260 -380 {lab=PGATE}
@@ -48,24 +38,17 @@ N 860 -450 860 -380 {lab=PGATE}
 N 1460 -450 1460 -380 {lab=PGATE}
 N 300 -350 300 -280 {lab=VA}
 N 300 -280 300 -180 {lab=VA}
-N 300 -280 420 -280 {lab=VA}
-N 420 -280 640 -280 {lab=VA}
 N 300 -120 300 -100 {lab=VSS}
 N 260 -150 260 -100 {lab=VSS}
 N 260 -100 300 -100 {lab=VSS}
 N 300 -100 300 250 {lab=VSS}
 N 900 -350 900 -280 {lab=VB}
-N 900 -280 1020 -280 {lab=VB}
-N 1020 -280 1240 -280 {lab=VB}
 N 960 -10 960 -40 {lab=VE}
-N 960 -40 1120 -40 {lab=VE}
 N 960 50 960 70 {lab=VSS}
 N 920 20 920 70 {lab=VSS}
 N 920 70 960 70 {lab=VSS}
 N 960 70 960 250 {lab=VSS}
 N 1500 -350 1500 -280 {lab=VOUT}
-N 1500 -280 1620 -280 {lab=VOUT}
-N 1620 -280 1800 -280 {lab=VOUT}
 N 1960 -10 1960 -40 {lab=VSS}
 N 1960 -40 1890 -40 {lab=VSS}
 N 1890 -40 1890 90 {lab=VSS}
@@ -86,18 +69,17 @@ N 40 250 300 250 {lab=VSS}
 N 300 250 960 250 {lab=VSS}
 N 960 250 1960 250 {lab=VSS}
 N 1960 250 2200 250 {lab=VSS}
+N 40 -450 260 -450 {lab=PGATE}
+N 300 -280 640 -280 {lab=VA}
+N 900 -280 1240 -280 {lab=VB}
+N 1500 -280 1800 -280 {lab=VOUT}
+N 960 -40 1080 -40 {lab=VE}
 C {devices/iopin.sym} 40 -500 0 1 {name=p1 lab=VDD sim_pinnumber=1}
 C {devices/iopin.sym} 40 250 0 1 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} 40 -450 0 0 {name=p3 lab=PGATE sim_pinnumber=3}
 C {devices/opin.sym} 640 -280 0 0 {name=p4 lab=VA sim_pinnumber=4}
 C {devices/opin.sym} 1240 -280 0 0 {name=p5 lab=VB sim_pinnumber=5}
 C {devices/opin.sym} 1800 -280 0 0 {name=p6 lab=VOUT sim_pinnumber=6}
-C {devices/capa.sym} 120 -420 0 0 {name=Cw1
-m=1
-value=60f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 120 -390 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet3_01v8.sym} 280 -380 0 0 {name=M1
 W=80
 L=20
@@ -140,12 +122,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/capa.sym} 420 -250 0 0 {name=Cw2
-m=1
-value=25f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 -220 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pnp_05v5.sym} 280 -150 0 0 {name=Q1
 model=pnp_05v5_W3p40L3p40
 m=1
@@ -158,12 +134,6 @@ mult=1}
 C {devices/lab_pin.sym} 560 -50 0 0 {name=l3 sig_type=std_logic lab=VA,R3A_[1:48]}
 C {devices/lab_pin.sym} 540 -20 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 560 10 0 0 {name=l5 sig_type=std_logic lab=R3A_[1:48],VSS}
-C {devices/capa.sym} 1020 -250 0 0 {name=Cw3
-m=1
-value=25f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 -220 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 960 -150 0 0 {name=R1[1:5]
 L=17.37
 model=res_high_po_1p41
@@ -177,12 +147,6 @@ C {sky130_fd_pr/pnp_05v5.sym} 940 20 0 0 {name=Q2[0:7]
 model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X}
-C {devices/capa.sym} 1120 -10 0 0 {name=Cw4
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1120 20 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1280 -130 0 0 {name=R3B[1:49]
 L=17.37
 model=res_high_po_1p41
@@ -191,12 +155,6 @@ mult=1}
 C {devices/lab_pin.sym} 1280 -160 0 0 {name=l12 sig_type=std_logic lab=VB,R3B_[1:48]}
 C {devices/lab_pin.sym} 1260 -130 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l14 sig_type=std_logic lab=R3B_[1:48],VSS}
-C {devices/capa.sym} 1620 -250 0 0 {name=Cw5
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1620 -220 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1660 -100 0 0 {name=R2[1:32]
 L=17.37
 model=res_high_po_1p41
