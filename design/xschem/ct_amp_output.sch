@@ -6,7 +6,9 @@ S {}
 E {}
 T {input switches} 160 -160 0 0 0.25 0.25 {}
 T {tail and second stage} 1760 -200 0 0 0.25 0.25 {}
-T {miller capacitor, both plates freed in calibration} 2560 -480 0 0 0.25 0.25 {}
+T {miller capacitor, both plates freed while CAL is high} 2560 -480 0 0 0.25 0.25 {}
+T {The plates return when CAL falls, two cycles before HOLD closes the loop,
+so OUT is back at the held PGATE when the loop switch closes.} 2560 -455 0 0 0.2 0.2 {}
 T {loop switch} 3440 -200 0 0 0.25 0.25 {}
 T {decision stage, OUT against the held PGATE} 4000 -480 0 0 0.25 0.25 {}
 T {INP to VB
@@ -25,8 +27,9 @@ T {three IBIAS units,
 T {same current density as the load;
 small gate keeps LOADP fast
 in calibration} 2310 -190 0 0 0.2 0.2 {}
-T {five IBIAS units, reaches
-0.28 V at ss, -40 C} 2315 190 0 0 0.2 0.2 {}
+T {ten stacks of two IBIAS units, the current of five
+and about twice their output resistance, for 70 dB
+of loop gain at 85 C and 1.62 V; reaches 0.28 V at ss, -40 C} 2480 185 0 0 0.2 0.2 {}
 T {second stage to the
 switches and decision stage} 2415 75 0 0 0.2 0.2 {}
 T {frees the output plate
@@ -115,13 +118,16 @@ N 3080 -400 3080 -430 {lab=LOADP}
 N 3280 -400 3280 -430 {lab=LOADP}
 N 2300 -130 2300 -500 {lab=VDD}
 N 2300 -70 2300 0 {lab=OUT}
-N 2300 0 2300 120 {lab=OUT}
-N 2300 180 2300 300 {lab=VSS}
+N 2300 0 2300 80 {lab=OUT}
+N 2300 260 2300 300 {lab=VSS}
+N 2300 140 2300 200 {lab=NS_[0:9]}
+N 2100 110 2260 110 {lab=IBIAS}
+N 2100 110 2100 150 {lab=IBIAS}
+N 2100 230 2260 230 {lab=IBIAS}
 N 1900 180 1900 300 {lab=VSS}
 N 1900 120 1900 40 {lab=TAIL}
 N 1900 40 1800 40 {lab=TAIL}
 N 1940 150 2100 150 {lab=IBIAS}
-N 2100 150 2260 150 {lab=IBIAS}
 N 2100 150 2100 230 {lab=IBIAS}
 N 2020 230 2100 230 {lab=IBIAS}
 N 2300 0 2400 0 {lab=OUT}
@@ -335,7 +341,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2280 150 0 0 {name=M2N[0:4]
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2280 110 0 0 {name=M2NT[0:9]
 W=10
 L=2
 nf=1
@@ -349,6 +355,21 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2280 230 0 0 {name=M2NB[0:9]
+W=10
+L=2
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_wire.sym} 2300 170 0 0 {name=l40 sig_type=std_logic lab=NS_[0:9]}
 C {devices/capa.sym} 2400 30 0 0 {name=Cw1
 m=1
 value=30f
@@ -369,7 +390,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -100 0 0 {name=l9 sig_type=std_logic lab=HOLDB}
+C {devices/lab_pin.sym} 2520 -100 0 0 {name=l9 sig_type=std_logic lab=CALB}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2740 -100 2 1 {name=SC2P
 W=2
 L=0.35
@@ -384,7 +405,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -100 0 0 {name=l10 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 2720 -100 0 0 {name=l10 sig_type=std_logic lab=CAL}
 C {devices/lab_wire.sym} 2840 -160 0 0 {name=l11 sig_type=std_logic lab=CCR}
 C {sky130_fd_pr/res_high_po_1p41.sym} 2900 -190 0 0 {name=RZ_1
 L=85.07
@@ -409,7 +430,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 3040 -370 0 0 {name=l15 sig_type=std_logic lab=HOLDB}
+C {devices/lab_pin.sym} 3040 -370 0 0 {name=l15 sig_type=std_logic lab=CALB}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 3260 -370 0 0 {name=SC1P
 W=2
 L=0.35
@@ -424,7 +445,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 3240 -370 0 0 {name=l16 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 3240 -370 0 0 {name=l16 sig_type=std_logic lab=CAL}
 C {devices/capa.sym} 3480 -290 0 0 {name=Cw4
 m=1
 value=10f
