@@ -62,3 +62,53 @@ Residual offset on one side only
   search ended at 15 and left 0.35 mV, while code 16 leaves 0.13 mV. A half unit now sinks from LOADP
   while CAL is high, so the search compares against the code less half an LSB and ends on the nearest
   code. Over the 20 seeds at tt the largest residual fell from 0.44 mV to 0.28 mV.
+
+Trim DAC diode on one mismatch draw
+  The DAC's reference diode was one instance with mult=44, so its 44 units shared one mismatch draw. It is
+  now 44 separate units, drawn as an instance array.
+
+Resistor width outside the kit
+  Every res_high_po outside the supply detector was 1 um wide, which is not a width that the kit draws.
+  The resistors are now the 1.41 um device (``res_high_po_1p41``, which Magic also extracts), with lengths
+  of 17.37, 42.75 and 85.07 um for the same 4.278, 10.12 and 19.87 kohm. The head is a smaller share of the
+  wider unit, and the temperature coefficient at tt rose from 19.68 to 19.85 ppm/C on the schematic.
+
+Latch-up spacing in the mirror block
+  With only a tap ring round the drawn mirror block, the p-diffusion of its inner rows lay up to 31 um from
+  an n-tap (LU.3). N-tap strips now run between the rows, at a row pitch of 13 um.
+
+Wide-metal spacing in the pnp frame
+  The metal1 frame of each pnp lay 0.225 um from the emitter metal, and metal wider than 3 um needs
+  0.28 um (met1.3b). The gap is now 0.325 um.
+
+Via enclosure in the drawn cells
+  Magic's via1 and via2 need extra metal on two opposite sides (via.5a, met2.5, via2.4a, met3.4). The via
+  procedure of the layout scripts now stretches both metals along the wire.
+
+Open input-pair strips
+  The first LVS of ct_amp_input found 7 devices against 2, because each metal2 lane ran from the centre of
+  a row to one side only and missed the strips on the other. The lanes now span the whole row.
+
+Noise probe lost on the drawn core
+  The noise bench named one R2 unit of the core, which extraction renumbers, so the bench stopped on the
+  extracted core. It now checks the body of the filter resistor, the same 1.41 um device, whose noise reaches
+  VREF whole below the filter pole.
+
+Loop gain short at fast, hot and low supply
+  The loop gain was 67.8 dB at ff, 85 C and 1.62 V, against the 70 dB that keeps the move of PGATE over
+  temperature from costing offset. The five sink units of the second stage gave three quarters of the
+  conductance at OUT. Each unit is now a stack of two, in ten stacks, which carry the same current with
+  about twice the output resistance, and the worst loop gain is 71.1 dB with the phase margin unchanged.
+
+Glitch at the end of calibration
+  The Miller capacitor and the loop switch both followed HOLD, so the loop closed with OUT 0.37 V from the
+  held PGATE and VOUT jumped by 43 mV at tt. The capacitor's switches now follow CAL, which falls two cycles
+  before HOLD. OUT returns to the held PGATE within 0.4 mV before the loop closes, and the step on VOUT is
+  3.1 mV at tt.
+
+Trim end points judged with the loop closed
+  A first DAC end-point bench held each code with the loop closed. Code 0 then put 7 mV of offset on the
+  loop, which moved the core current, and so the DAC step, by about 2 percent per mV, and the end points
+  read 14.7 and 16.3 LSB either side of zero. A calibrated part runs near zero offset, so the bench now
+  holds PGATE at its closed-loop value, as the search does, and finds each code's offset where OUT crosses
+  the held gate.
