@@ -9,7 +9,7 @@ xsplit VDD VSS VREF HOLD_IN CAL_IN TRIM4_IN TRIM3_IN TRIM2_IN TRIM1_IN TRIM0_IN 
 xcore VDD VSS PGATE VA VB VOUT ct_core
 xamp VDD VSS VA VB PGATE_AMP OUT LOADP LOADM KICK IBIAS IBSU HOLD HOLDB CAL CALB CMP ct_amp
 xdac VDD VSS PGATE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL LOADP LOADM ct_trim_dac
-xstartup VDD VSS PGATE VA VOUT IBIAS IBSU LOADP KICK SUPPLY_OK CORE_OK ct_startup
+xstartup VDD VSS PGATE VA IBIAS IBSU LOADP KICK SUPPLY_OK CORE_OK ct_startup
 xfilter VOUT VREF VSS ct_filter
 
 * control lines

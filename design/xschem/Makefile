@@ -28,7 +28,7 @@ $(XSCHEM_DIR)/%.sch: $(XSCHEM_DIR)/%.py $(XSCHEM_DIR)/draw.py
 # still writes a real .subckt line, which lvs_netlist would too but without
 # the areas. Parallel runs need the undo buffer in memory, and xschem wants
 # a ~/.xschem folder even under an empty HOME.
-$(NETLIST_DIR)/%.spice: $(XSCHEM_DIR)/%.sch
+$(NETLIST_DIR)/%.spice: $(XSCHEM_DIR)/%.sch $(XSCHEM_DIR)/check_netlist.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "no xschemrc at $(XSCHEMRC)" >&2; exit 1; }
 	@test -n "$$HOME" || { echo "HOME is not set" >&2; exit 1; }
@@ -39,5 +39,7 @@ $(NETLIST_DIR)/%.spice: $(XSCHEM_DIR)/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $< > $(NETLIST_DIR)/$*.log 2>&1 \
 	  || { cat $(NETLIST_DIR)/$*.log >&2; echo "xschem failed on $<" >&2; \
 	       if [ -f $@ ]; then mv $@ $@.failed; fi; exit 1; }
+	@PYTHONDONTWRITEBYTECODE=1 $(PYTHON) $(XSCHEM_DIR)/check_netlist.py $@ \
+	  || { if [ -f $@ ]; then mv $@ $@.failed; fi; exit 1; }
 	@if [ -f $(XSCHEM_DIR)/$*.py ]; then PYTHONDONTWRITEBYTECODE=1 $(PYTHON) $(XSCHEM_DIR)/draw.py check $< $@ \
 	  || { if [ -f $@ ]; then mv $@ $@.failed; fi; exit 1; }; fi
