@@ -393,3 +393,63 @@ def psrr_db(vdd_gain):
     if gain == 0:
         raise MeasureError("vdd_gain is zero, PSRR is unbounded")
     return -20 * math.log10(abs(gain))
+
+
+def logic_edges(t, signal, vdd):
+    t = _axis(t, "t")
+    signal = _vector(signal, "signal")
+    vdd = _vector(vdd, "vdd")
+    _same_length(t, "t", signal=signal, vdd=vdd)
+
+    # a logic level against half of the supply at each sample
+    margin = signal - 0.5 * vdd
+    rising = np.flatnonzero((margin[:-1] <= 0) & (margin[1:] > 0))
+    falling = np.flatnonzero((margin[:-1] > 0) & (margin[1:] <= 0))
+    rises = np.array([_crossing_time(t, margin, index, 0.0) for index in rising])
+    falls = np.array([_crossing_time(t, margin, index, 0.0) for index in falling])
+    return rises, falls
+
+
+def reset_release(t, vdd, rst_n, reference, below=1.5):
+    t = _axis(t, "t")
+    vdd = _vector(vdd, "vdd")
+    rst_n = _vector(rst_n, "rst_n")
+    reference = _vector(reference, "reference")
+    _same_length(t, "t", vdd=vdd, rst_n=rst_n, reference=reference)
+    below = _scalar(below, "below")
+    if below <= 0:
+        raise MeasureError(f"limit {below!r} is not positive")
+    if vdd.max() < below:
+        raise MeasureError(f"supply never reaches {below:g} V")
+
+    # logic levels count only once a gate held low by its inputs stays within
+    # a tenth of the supply of its rail
+    undefined = np.flatnonzero(~(reference < 0.1 * vdd))
+    if undefined.size and undefined[-1] == t.size - 1:
+        raise MeasureError("the reference gate never reads low")
+    first = undefined[-1] + 1 if undefined.size else 0
+    floor = vdd[first]
+
+    high = rst_n[first:] > 0.5 * vdd[first:]
+    if not high[-1]:
+        raise MeasureError("RST_N is low at the end of the record")
+    starts = np.flatnonzero(~high[:-1] & high[1:]) + first + 1
+    supplies = [vdd[first]] if high[0] else []
+    for index in starts:
+        margin = rst_n[index - 1:index + 1] - 0.5 * vdd[index - 1:index + 1]
+        fraction = -margin[0] / (margin[1] - margin[0])
+        supplies.append(vdd[index - 1] + fraction * (vdd[index] - vdd[index - 1]))
+
+    pulses = sum(1 for supply in supplies[:-1] if supply < below)
+    return supplies[-1], pulses, floor
+
+
+def window_peak(t, v, t_start, t_stop):
+    t = _axis(t, "t")
+    v = _vector(v, "v")
+    _same_length(t, "t", v=v)
+    t_start = _scalar(t_start, "t_start")
+    t_stop = _scalar(t_stop, "t_stop")
+    times, values = _window_with_edges(t, v, t_start, t_stop)
+    index = int(np.argmax(values))
+    return times[index], values[index]

@@ -9,6 +9,7 @@ from measure import (
     box_tc_ppm,
     dc_gain_db,
     decode_code,
+    logic_edges,
     mean_window,
     offset_mv,
     peak_to_peak,
@@ -16,8 +17,10 @@ from measure import (
     psrr_db,
     read_wrdata,
     ready_time_us,
+    reset_release,
     rms_noise_uv,
     supply_crossing,
+    window_peak,
 )
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
@@ -505,3 +508,133 @@ def test_psrr(gain, expected):
 def test_psrr_rejects_bad_gain(gain):
     with pytest.raises(MeasureError):
         psrr_db(gain)
+
+
+# logic edges
+
+def test_logic_edges_against_a_ramped_supply():
+    t = np.linspace(0, 10e-6, 1001)
+    vdd = np.minimum(1.8 * t / 5e-6, 1.8)
+    signal = np.where((t > 6e-6) & (t < 8e-6), 1.8, 0.0)
+    rises, falls = logic_edges(t, signal, vdd)
+    assert rises == pytest.approx([6.005e-6], abs=1e-12)
+    assert falls == pytest.approx([7.995e-6], abs=1e-12)
+
+    # a level that follows half of the supply is neither high nor low
+    rises, falls = logic_edges(t, 0.4 * vdd, vdd)
+    assert rises.size == 0 and falls.size == 0
+
+
+def test_logic_edges_rejects_bad_input():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        logic_edges(t, np.zeros(10), np.ones(11))
+    with pytest.raises(MeasureError):
+        logic_edges(t[::-1], np.zeros(11), np.ones(11))
+    with pytest.raises(MeasureError):
+        logic_edges(t, np.full(11, np.nan), np.ones(11))
+
+
+# reset release
+
+RESET_NAMES = ["v(vdd)", "v(rst_n)", "v(reference)"]
+
+
+def reset_record(up_edges, supply=None):
+    t = np.arange(12001) * 0.1e-6
+    vdd = np.minimum(1.8 * t / 1e-3, 1.8) if supply is None else supply(t)
+    dead = vdd < 0.3
+    reference = np.where(dead, 0.55 * vdd, 0.0)
+    rst_n = np.where(dead, 0.55 * vdd, 0.0)
+    for rise, fall in up_edges:
+        rst_n = np.where((t >= rise) & (t < fall), vdd, rst_n)
+    return t, vdd, rst_n, reference
+
+
+def test_reset_release_from_case_file():
+    data = read_wrdata(CASES / "reset.txt", RESET_NAMES)
+    release, pulses, floor = reset_release(data["scale"], data["v(vdd)"], data["v(rst_n)"],
+                                           data["v(reference)"])
+    assert release == pytest.approx(1.5 + 0.1 * 0.75 / 1.55, abs=1e-6)
+    assert pulses == 0
+    assert floor == pytest.approx(0.4)
+
+
+def test_reset_release_garbled_case_file():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "reset_garbled.txt", RESET_NAMES)
+
+
+def test_reset_release_counts_pulses_below_the_limit():
+    # pulses at 0.6 to 0.8 V and 1.2 to 1.25 V, a glitch at 1.52 V, release at 1.55 V
+    edges = [(0.6 / 1.8e3, 0.8 / 1.8e3), (1.2 / 1.8e3, 1.25 / 1.8e3), (1.52 / 1.8e3, 1.53 / 1.8e3),
+             (1.55 / 1.8e3, 1.0)]
+    t, vdd, rst_n, reference = reset_record(edges)
+    release, pulses, floor = reset_release(t, vdd, rst_n, reference)
+    assert release == pytest.approx(1.55, abs=1e-3)
+    assert pulses == 2
+    assert floor == pytest.approx(0.3, abs=1e-3)
+    assert reset_release(t, vdd, rst_n, reference, below=1.0)[1] == 1
+
+
+def test_reset_release_counts_a_level_high_at_the_floor():
+    t, vdd, rst_n, reference = reset_record([(0.0, 0.5 / 1.8e3), (1.51 / 1.8e3, 1.0)])
+    release, pulses, _ = reset_release(t, vdd, rst_n, reference)
+    assert release == pytest.approx(1.51, abs=1e-3)
+    assert pulses == 1
+
+
+@pytest.mark.parametrize("first, second", [(1.53, 1.52), (1.52, 1.53)])
+def test_reset_release_takes_the_last_rise_in_time(first, second):
+    # the supply ramps to 1.8 V, dips to 1.2 V at 1.05 ms and comes back in 100 us
+    def supply(t):
+        return np.interp(t, [0, 1e-3, 1.05e-3, 1.06e-3, 1.07e-3, 1.17e-3], [0, 1.8, 1.8, 1.2, 1.2, 1.8])
+
+    back = 1.07e-3 + (second - 1.2) / 0.6 * 0.1e-3
+    t, vdd, rst_n, reference = reset_record([(first / 1.8e3, 1.055e-3), (back, 1.0)], supply)
+    release, pulses, _ = reset_release(t, vdd, rst_n, reference)
+    assert release == pytest.approx(second, abs=1e-3)
+    assert pulses == 0
+
+
+def test_reset_release_rejects_bad_records():
+    t, vdd, rst_n, reference = reset_record([(1.55 / 1.8e3, 1.1e-3)])
+    with pytest.raises(MeasureError, match="low at the end"):
+        reset_release(t, vdd, rst_n, reference)
+    t, vdd, rst_n, reference = reset_record([(1.55 / 1.8e3, 1.0)])
+    with pytest.raises(MeasureError, match="never reaches"):
+        reset_release(t, 0.8 * vdd, rst_n, reference)
+    with pytest.raises(MeasureError, match="reference"):
+        reset_release(t, vdd, rst_n, vdd)
+    with pytest.raises(MeasureError):
+        reset_release(t, vdd, rst_n[:-1], reference)
+    with pytest.raises(MeasureError):
+        reset_release(t[::-1], vdd, rst_n, reference)
+    rst_n[100] = np.nan
+    with pytest.raises(MeasureError):
+        reset_release(t, vdd, rst_n, reference)
+
+
+# window peak
+
+@pytest.mark.parametrize("first, second", [(0.9, 0.85), (0.85, 0.9)])
+def test_window_peak_both_orders(first, second):
+    t = np.linspace(0, 10e-6, 101)
+    v = np.full_like(t, 0.8)
+    v[30] = first
+    v[60] = second
+    time, peak = window_peak(t, v, 1e-6, 9e-6)
+    assert peak == pytest.approx(max(first, second))
+    assert time == pytest.approx(3e-6 if first > second else 6e-6)
+    assert window_peak(t, v, 4e-6, 9e-6)[1] == pytest.approx(second)
+
+
+def test_window_peak_rejects_bad_window():
+    t = np.linspace(0, 10e-6, 101)
+    v = np.full_like(t, 0.8)
+    with pytest.raises(MeasureError):
+        window_peak(t, v, 5e-6, 2e-6)
+    with pytest.raises(MeasureError):
+        window_peak(t, v, 5e-6, 12e-6)
+    with pytest.raises(MeasureError):
+        window_peak(t, v[:-1], 1e-6, 9e-6)
