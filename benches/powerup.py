@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -17,10 +18,14 @@ SOURCE_OHMS = 10
 STOP = 100e-6
 SETTLE_WINDOW = 10e-6
 SWEEP_AGREEMENT_MV = 1.0
+RECORD_TAIL = 100e-6
+DIP_EDGE = 1e-6
+PULSE_LIMIT = 1.5
 BITS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 INNER = "xdut.xsplit"
 PROBES = ["v(sup)", "v(ready)", "v(vref)", f"v({INNER}.va)", f"v({INNER}.vb)", "i(vsup)"] + \
     [f"v({INNER}.{bit})" for bit in BITS]
+RECORD_PROBES = PROBES + ["v(vdd)", "v(rst_n)", f"v({INNER}.cal)"]
 
 
 class BenchError(RuntimeError):
@@ -52,9 +57,10 @@ def includes(env):
     return lines
 
 
-def powerup_deck(env, name, vdd, temp):
+def powerup_deck(env, name, vdd, temp, supply=None, stop=STOP, probes=PROBES):
     half = vdd / 2
-    lines = ["* crown-trim power-up with the SAR in co-simulation"] + includes(env) + dut_lines(f"pwl(0 0 {RAMP} {vdd})")
+    supply = supply or f"pwl(0 0 {RAMP} {vdd})"
+    lines = ["* crown-trim power-up with the SAR in co-simulation"] + includes(env) + dut_lines(supply)
     lines += [
         "",
         "* bench supply for the clock and READY buffers, kept off the measured current",
@@ -77,9 +83,9 @@ def powerup_deck(env, name, vdd, temp):
         ".control",
         "set num_threads=1",
         f"set temp={temp}",
-        "save " + " ".join(PROBES),
-        f"tran 10n {STOP}",
-        f"wrdata {name}.txt " + " ".join(PROBES),
+        "save " + " ".join(probes),
+        f"tran 10n {stop}",
+        f"wrdata {name}.txt " + " ".join(probes),
         ".endc",
         ".end",
     ]
@@ -145,7 +151,105 @@ def sweep(env, folder, vdd, code):
     return measure.box_tc_ppm(temps, vref), temps, vref
 
 
+def code_in(data, vdd, start, stop):
+    t = data["scale"]
+    levels = [measure.mean_window(t, data[f"v({INNER}.{bit})"], start, stop) for bit in BITS]
+    return measure.decode_code(levels, vdd)
+
+
+def record(env, folder, name, vdd, temp, supply, stop):
+    ngspice(folder, name, powerup_deck(env, name, vdd, temp, supply=supply, stop=stop, probes=RECORD_PROBES))
+    data = measure.read_wrdata(folder / f"{name}.txt", RECORD_PROBES)
+    t = data["scale"]
+
+    # READY is buffered from the bench supply, RST_N and CAL from the ramped pin
+    ready = measure.logic_edges(t, data["v(ready)"], np.full_like(t, vdd))
+    reset = measure.logic_edges(t, data["v(rst_n)"], data["v(vdd)"])
+    cal = measure.logic_edges(t, data[f"v({INNER}.cal)"], data["v(vdd)"])
+    return data, ready, reset, cal
+
+
+def pin_at(data, time):
+    return float(np.interp(time, data["scale"], data["v(vdd)"]))
+
+
+def slow_ramp(env, folder, vdd, temp, ramp):
+    stop = ramp + RECORD_TAIL
+    data, ready, reset, cal = record(env, folder, "slow_ramp", vdd, temp, f"pwl(0 0 {ramp} {vdd})", stop)
+    t, vref = data["scale"], data["v(vref)"]
+    if not ready[0].size:
+        raise BenchError("READY never rises")
+    if not reset[0].size or not cal[0].size or not cal[1].size:
+        raise BenchError("RST_N or CAL never switches")
+    release = reset[0][-1]
+    start, stop = t[-1] - SETTLE_WINDOW, t[-1]
+    return {
+        "release_v": pin_at(data, release),
+        "search_start_v": pin_at(data, cal[0][-1]),
+        "search_end_v": pin_at(data, cal[1][-1]),
+        "ready_us": ready[0][0] * 1e6,
+        "ready_supply_v": pin_at(data, ready[0][0]),
+        "ready_rises": ready[0].size,
+        "ready_before_release": int(np.count_nonzero(ready[0] < release)),
+        "t_ready_us": measure.ready_time_us(t, data["v(sup)"], data["v(ready)"], vref, supply_level=1.62,
+                                            tolerance=0.005, final_window=SETTLE_WINDOW),
+        "vref_v": measure.mean_window(t, vref, start, stop),
+        "code": code_in(data, vdd, start, stop),
+    }
+
+
+def supply_dip(env, folder, vdd, temp, ramp, level, dip_start, dip_length):
+    edges = [dip_start, dip_start + DIP_EDGE, dip_start + DIP_EDGE + dip_length, dip_start + 2 * DIP_EDGE + dip_length]
+    supply = f"pwl(0 0 {ramp} {vdd} {edges[0]} {vdd} {edges[1]} {level} {edges[2]} {level} {edges[3]} {vdd})"
+    data, ready, reset, cal = record(env, folder, "supply_dip", vdd, temp, supply, edges[3] + RECORD_TAIL)
+    t, vref = data["scale"], data["v(vref)"]
+    falls = ready[1][(ready[1] >= edges[0]) & (ready[1] <= edges[3])]
+    if not falls.size:
+        raise BenchError("READY does not fall in the dip")
+    if not ready[0].size or ready[0][-1] < edges[3]:
+        raise BenchError("READY does not rise again after the dip")
+    reset_falls = reset[1][(reset[1] >= edges[0]) & (reset[1] <= edges[3])]
+    if not reset_falls.size:
+        raise BenchError("RST_N does not fall in the dip")
+
+    before = measure.mean_window(t, vref, edges[0] - SETTLE_WINDOW, edges[0])
+    start, stop = t[-1] - SETTLE_WINDOW, t[-1]
+    after = measure.mean_window(t, vref, start, stop)
+    _, peak = measure.window_peak(t, vref, falls[0], ready[0][-1])
+
+    # the settling clock restarts when the supply passes 1.62 V on its way back
+    later = t >= edges[0]
+    return {
+        "vref_before_v": before,
+        "code_before": code_in(data, vdd, edges[0] - SETTLE_WINDOW, edges[0]),
+        "ready_fall_us": (falls[0] - edges[0]) * 1e6,
+        "reset_fall_supply_v": pin_at(data, reset_falls[0]),
+        "t_ready_us": measure.ready_time_us(t[later], data["v(sup)"][later], data["v(ready)"][later], vref[later],
+                                            supply_level=1.62, tolerance=0.005, final_window=SETTLE_WINDOW),
+        "vref_v": after,
+        "vref_shift_pct": abs(after - before) / before * 100,
+        "vref_peak_v": peak,
+        "overshoot_mv": (peak - after) * 1e3,
+        "code": code_in(data, vdd, start, stop),
+    }
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="crown-trim power-up with the SAR in co-simulation")
+    parser.add_argument("--ramp", type=float, help="record a power-up from a supply ramp of this many seconds")
+    parser.add_argument("--dip", type=float, help="record a supply dip to this many volts after READY")
+    parser.add_argument("--dip-start", type=float, default=90e-6, help="start of the dip in seconds")
+    parser.add_argument("--dip-length", type=float, default=10e-6, help="time at the dip level in seconds")
+    return parser.parse_args()
+
+
+def print_figures(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value}" if isinstance(value, (int, np.integer)) else f"{key} = {value:.6g}")
+
+
 def main():
+    options = arguments()
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
@@ -158,6 +262,15 @@ def main():
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(SAR_VVP)
+
+    # records outside sign-off
+    if options.dip is not None:
+        print_figures(supply_dip(env, folder, vdd, temp, options.ramp or RAMP, options.dip,
+                                 options.dip_start, options.dip_length))
+        return
+    if options.ramp is not None:
+        print_figures(slow_ramp(env, folder, vdd, temp, options.ramp))
+        return
 
     figures = powerup(env, folder, "powerup", vdd, temp)
     for key in ["t_ready_us", "vref_v", "offset_mv", "idd_ua"]:
