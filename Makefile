@@ -2,16 +2,14 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/crown_trim.toml
 CONFIGS := signoff/ct_core.toml signoff/ct_amp_input.toml $(CONFIG)
+RECORDS := benches/records.toml
 
-.PHONY: all netlists schematics sar layout pictures powerup deps test check clean
+.PHONY: all netlists sar layout pictures powerup slow-ramp supply-dip deps test check clean
 
 all: netlists sar layout
 
 netlists:
 	$(MAKE) -C design/xschem netlists
-
-schematics:
-	$(MAKE) -C design/xschem schematics
 
 layout:
 	$(MAKE) -C layout layout
@@ -26,15 +24,24 @@ powerup: all
 	$(SIGNOFF) sim $(CONFIG) powerup --corner tt --samples 0 | tee build/powerup.log
 	@grep -o 't_ready_us=[^,]*, vref_v=[^,]*' build/powerup.log
 
+# recorded runs, too long for sign-off
+slow-ramp: all
+	mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) slow_ramp --corner ss_cold,ff_hot -j 2 --out build/records/slow_ramp \
+	  > build/records/slow_ramp.log 2>&1; status=$$?; cat build/records/slow_ramp.log; exit $$status
+
+supply-dip: all
+	mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) supply_dip --corner tt,ss_cold,ff_hot -j 2 --out build/records/supply_dip \
+	  > build/records/supply_dip.log 2>&1; status=$$?; cat build/records/supply_dip.log; exit $$status
+
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the committed schematics must be what their tables type out
-check: deps schematics all test
-	git diff --exit-code --stat -- design/xschem
+check: deps all test
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:

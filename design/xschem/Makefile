@@ -7,22 +7,13 @@ PYTHON ?= python3
 XSCHEM ?= xschem
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-XSCHEM_TABLES := $(sort $(wildcard $(XSCHEM_DIR)/ct_*.py))
-XSCHEM_SCHEMATICS := $(sort $(wildcard $(XSCHEM_DIR)/ct_*.sch) $(XSCHEM_TABLES:.py=.sch))
+XSCHEM_SCHEMATICS := $(sort $(wildcard $(XSCHEM_DIR)/ct_*.sch))
 XSCHEM_NETLISTS := $(patsubst $(XSCHEM_DIR)/%.sch,$(NETLIST_DIR)/%.spice,$(XSCHEM_SCHEMATICS))
 
-.PHONY: netlists schematics
+.PHONY: netlists
 
 netlists: $(XSCHEM_NETLISTS)
 	@test -n "$(XSCHEM_NETLISTS)" || { echo "no ct_*.sch in $(XSCHEM_DIR) to netlist" >&2; exit 1; }
-
-# cells still typed out from a table; a drawn cell has only its .sch
-schematics:
-	@for table in $(XSCHEM_TABLES); do \
-	  echo "$(PYTHON) $$table"; PYTHONDONTWRITEBYTECODE=1 $(PYTHON) $$table || exit 1; done
-
-$(XSCHEM_DIR)/%.sch: $(XSCHEM_DIR)/%.py $(XSCHEM_DIR)/draw.py
-	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) $<
 
 # top_is_subckt keeps the simulation format, junction areas included, and
 # still writes a real .subckt line, which lvs_netlist would too but without
@@ -39,6 +30,5 @@ $(NETLIST_DIR)/%.spice: $(XSCHEM_DIR)/%.sch $(XSCHEM_DIR)/check_netlist.py
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $< > $(NETLIST_DIR)/$*.log 2>&1 \
 	  || { cat $(NETLIST_DIR)/$*.log >&2; echo "xschem failed on $<" >&2; \
 	       if [ -f $@ ]; then mv $@ $@.failed; fi; exit 1; }
-	@if [ -f $(XSCHEM_DIR)/$*.py ]; then check="draw.py check"; else check=check_netlist.py; fi; \
-	  PYTHONDONTWRITEBYTECODE=1 $(PYTHON) $(XSCHEM_DIR)/$$check $< $@ \
+	@PYTHONDONTWRITEBYTECODE=1 $(PYTHON) $(XSCHEM_DIR)/check_netlist.py $< $@ \
 	  || { if [ -f $@ ]; then mv $@ $@.failed; fi; exit 1; }

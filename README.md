@@ -71,7 +71,7 @@ make check      # installs pytest and numpy, builds everything, runs the tests a
 
 | path | contents |
 |---|---|
-| `design/xschem/` | leaf cells as xschem schematics (`ct_startup` is still typed out by `draw.py` from its table `ct_startup.py`), and the netlist check of the drawn cells |
+| `design/xschem/` | leaf cells as xschem schematics, and the check of their netlists |
 | `design/spice/` | `ct_amp` and `ct_analog`, hand-written SPICE above the leaf cells |
 | `design/rtl/` | the calibration SAR in SystemVerilog and its co-simulation wrapper |
 | `layout/` | Magic Tcl scripts of the drawn cells `ct_core` and `ct_amp_input`, and the script that draws their pictures in `doc/` |
