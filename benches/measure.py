@@ -453,3 +453,21 @@ def window_peak(t, v, t_start, t_stop):
     times, values = _window_with_edges(t, v, t_start, t_stop)
     index = int(np.argmax(values))
     return times[index], values[index]
+
+
+def step_after(t, v, t_edge, lead, window):
+    t = _axis(t, "t")
+    v = _vector(v, "v")
+    _same_length(t, "t", v=v)
+    t_edge = _scalar(t_edge, "t_edge")
+    lead = _scalar(lead, "lead")
+    window = _scalar(window, "window")
+    if lead <= 0 or window <= 0:
+        raise MeasureError(f"lead {lead!r} and window {window!r} must be positive")
+    if t_edge - lead < t[0]:
+        raise MeasureError(f"the record starts after {t_edge - lead!r}, so the level before the edge is unknown")
+
+    # largest move either way from the level just before the edge
+    before = float(np.interp(t_edge - lead, t, v))
+    _, peak = window_peak(t, np.abs(v - before), t_edge, t_edge + window)
+    return peak

@@ -23,8 +23,10 @@ DIP_EDGE = 1e-6
 PULSE_LIMIT = 1.5
 BITS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 INNER = "xdut.xsplit"
+STEP_LEAD = 50e-9
+STEP_WINDOW = 10e-6
 PROBES = ["v(sup)", "v(ready)", "v(vref)", f"v({INNER}.va)", f"v({INNER}.vb)", "i(vsup)"] + \
-    [f"v({INNER}.{bit})" for bit in BITS]
+    [f"v({INNER}.{bit})" for bit in BITS] + ["v(hold_d)", f"v({INNER}.vout)"]
 RECORD_PROBES = PROBES + ["v(vdd)", "v(rst_n)", f"v({INNER}.cal)"]
 
 
@@ -104,7 +106,7 @@ def sweep_deck(env, vdd, code):
         ".control",
         "set num_threads=1",
         "dc temp -40 85 5",
-        f"wrdata sweep.txt v(vref) v({INNER}.va) v({INNER}.vb)",
+        f"wrdata sweep.txt v(vref) v({INNER}.va) v({INNER}.vb) v({INNER}.core_ok)",
         ".endc",
         ".end",
     ]
@@ -119,8 +121,9 @@ def ngspice(folder, name, deck):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {folder / name}.log")
-    for pattern in [r"\berror\b", r"Transient op started", r"gmin stepping failed", r"source stepping failed",
-                    r"timestep too small"]:
+    # a failed dynamic gmin step hands over to true gmin and then source stepping,
+    # so only a failure of the last of them leaves a point unsolved
+    for pattern in [r"\berror\b", r"Transient op started", r"source stepping failed", r"timestep too small"]:
         if re.search(pattern, log, re.IGNORECASE):
             raise BenchError(f"{name}: '{pattern}' in the ngspice log, see {folder / name}.log")
 
@@ -135,19 +138,32 @@ def powerup(env, folder, name, vdd, temp):
                                     final_window=SETTLE_WINDOW)
     start, stop = t[-1] - SETTLE_WINDOW, t[-1]
     levels = [measure.mean_window(t, data[f"v({INNER}.{bit})"], start, stop) for bit in BITS]
+
+    # step on VOUT as the loop closes at the end of calibration
+    _, hold_falls = measure.logic_edges(t, data["v(hold_d)"], np.full_like(t, vdd))
+    if not hold_falls.size:
+        raise BenchError("HOLD never falls, so the calibration did not end")
+    step = measure.step_after(t, data[f"v({INNER}.vout)"], hold_falls[-1], STEP_LEAD, STEP_WINDOW)
     return {
         "t_ready_us": t_ready,
         "vref_v": measure.mean_window(t, vref, start, stop),
         "offset_mv": measure.offset_mv(t, data[f"v({INNER}.vb)"], data[f"v({INNER}.va)"], start, stop),
         "idd_ua": -1e6 * measure.mean_window(t, data["i(vsup)"], start, stop),
         "code": measure.decode_code(levels, vdd),
+        "hold_step_mv": step * 1e3,
     }
 
 
 def sweep(env, folder, vdd, code):
     ngspice(folder, "sweep", sweep_deck(env, vdd, code))
-    data = measure.read_wrdata(folder / "sweep.txt", ["v(vref)", f"v({INNER}.va)", f"v({INNER}.vb)"])
+    data = measure.read_wrdata(folder / "sweep.txt", ["v(vref)", f"v({INNER}.va)", f"v({INNER}.vb)",
+                                                      f"v({INNER}.core_ok)"])
     temps, vref = data["scale"], data["v(vref)"]
+
+    # the start-up must rest at every point, or its kick holds the core away from its own bias
+    resting = data[f"v({INNER}.core_ok)"] > 0.9 * vdd
+    if not resting.all():
+        raise BenchError(f"CORE_OK is low at {temps[~resting][0]:g} C in the sweep, so the start-up kicks the core")
     return measure.box_tc_ppm(temps, vref), temps, vref
 
 
@@ -273,7 +289,7 @@ def main():
         return
 
     figures = powerup(env, folder, "powerup", vdd, temp)
-    for key in ["t_ready_us", "vref_v", "offset_mv", "idd_ua"]:
+    for key in ["t_ready_us", "vref_v", "offset_mv", "idd_ua", "hold_step_mv"]:
         print(f"{key} = {figures[key]:.6g}")
     print(f"code = {figures['code']}")
 
