@@ -30,24 +30,11 @@ T {core side} 890 -75 0 0 0.2 0.2 {}
 T {replica side, CY rises
 once VA passes VREP} 1010 -75 0 0 0.2 0.2 {}
 T {0.25 uA tail} 1050 175 0 0 0.2 0.2 {}
-T {lvt stack keeps CORE_LOW
-high with the bias off,
-about 0.3 uA} 1490 -615 0 0 0.2 0.2 {}
-T {50 fF to VDD holds
-CORE_LOW high on
-a fast ramp} 1660 -410 0 0 0.2 0.2 {}
-T {closed by CY, long for
-low leakage when hot} 1490 -175 0 0 0.2 0.2 {}
-T {one IBIAS unit, three times
-the pull-up, so the flag
-rises only with the bias on} 1490 175 0 0 0.2 0.2 {}
 T {inverter} 1910 -455 0 0 0.2 0.2 {}
 T {inverter} 1910 -295 0 0 0.2 0.2 {}
-T {50 fF to VSS holds CORE_OK
-low below 0.5 V, where the
-inverter is slower than
-the ramp} 2010 -160 0 0 0.2 0.2 {}
-T {inverter} 2140 -455 0 0 0.2 0.2 {}
+T {kit output-stage sizes
+hold a low level at low
+supply and 85 C} 2140 -455 0 0 0.2 0.2 {}
 T {inverter} 2140 -295 0 0 0.2 0.2 {}
 T {lifts LOADP so the second
 stage releases PGATE,
@@ -95,12 +82,29 @@ T {50 fF to VDD} 5000 -410 0 0 0.2 0.2 {}
 T {closed by SY} 4830 -175 0 0 0.2 0.2 {}
 T {one IBIAS unit, three times
 the pull-up} 4830 175 0 0 0.2 0.2 {}
-T {inverter} 5250 -455 0 0 0.2 0.2 {}
+T {kit output-stage sizes
+hold a low level at low
+supply and 85 C} 5250 -455 0 0 0.2 0.2 {}
 T {inverter} 5250 -295 0 0 0.2 0.2 {}
 T {50 fF to VSS} 5350 -160 0 0 0.2 0.2 {}
 T {inverter, drives the
 hysteresis switch} 5480 -455 0 0 0.2 0.2 {}
 T {inverter} 5480 -295 0 0 0.2 0.2 {}
+T {inverter} 1370 -355 0 0 0.2 0.2 {}
+T {inverter} 1370 -195 0 0 0.2 0.2 {}
+T {half of MP1, 0.5 uA
+from the bias cell} 1610 -595 0 0 0.2 0.2 {}
+T {open while the
+core is off} 1610 -435 0 0 0.2 0.2 {}
+T {weak default pull-down from
+VE1, 8 to 170 nA over the
+corners; 0.55 um because
+the 0.42 um bin fails at ss} 1610 -155 0 0 0.2 0.2 {}
+T {50 fF holds CORE_HI
+low on a fast ramp} 1820 -140 0 0 0.2 0.2 {}
+T {50 fF to VSS holds CORE_OK
+low where the inverter is
+slower than the ramp} 2250 -140 0 0 0.2 0.2 {}
 N -400 -800 5700 -800 {lab=VDD}
 N -400 800 5700 800 {lab=VSS}
 N 20 -800 20 -670 {lab=VDD}
@@ -124,31 +128,16 @@ N 880 -20 1200 -20 {lab=CT}
 N 1200 -20 1200 -70 {lab=CT}
 N 1040 -20 1040 120 {lab=CT}
 N 1040 180 1040 800 {lab=VSS}
-N 1200 -300 1400 -300 {lab=CY}
-N 1400 -300 1400 -200 {lab=CY}
-N 1400 -200 1440 -200 {lab=CY}
-N 1480 -670 1440 -670 {lab=VDD,CU_[2:1]}
-N 1480 -610 1440 -610 {lab=CU_[2:1],CORE_LOW}
-N 1480 -230 1480 -320 {lab=CORE_LOW}
-N 1480 -320 1860 -320 {lab=CORE_LOW}
-N 1480 -170 1480 120 {lab=CD}
-N 1480 180 1480 800 {lab=VSS}
-N 1640 -800 1640 -480 {lab=VDD}
-N 1640 -420 1640 -320 {lab=CORE_LOW}
 N 1900 -800 1900 -510 {lab=VDD}
-N 1860 -480 1860 -320 {lab=CORE_LOW}
-N 1900 -450 1900 -350 {lab=CORE_OK}
+N 1860 -480 1860 -320 {lab=CORE_HI}
+N 1900 -450 1900 -350 {lab=KK}
 N 1900 -290 1900 800 {lab=VSS}
-N 1900 -400 2090 -400 {lab=CORE_OK}
-N 1990 -400 1990 -230 {lab=CORE_OK}
-N 1990 -170 1990 800 {lab=VSS}
+N 1900 -400 2090 -400 {lab=KK}
 N 2130 -800 2130 -510 {lab=VDD}
-N 2090 -480 2090 -320 {lab=CORE_OK}
-N 2130 -450 2130 -350 {lab=KK}
+N 2090 -480 2090 -320 {lab=KK}
+N 2130 -450 2130 -350 {lab=CORE_OK}
 N 2130 -290 2130 800 {lab=VSS}
-N 2130 -400 2300 -400 {lab=KK}
-N 2300 -400 2300 150 {lab=KK}
-N 2300 150 2320 150 {lab=KK}
+N 2130 -400 2300 -400 {lab=CORE_OK}
 N 2360 120 2360 50 {lab=PGATE}
 N 2360 50 2460 50 {lab=PGATE}
 N 2360 180 2360 800 {lab=VSS}
@@ -213,6 +202,23 @@ N 5430 -480 5430 -320 {lab=SUPPLY_OK}
 N 5470 -450 5470 -350 {lab=SUPPLY_OKB}
 N 5470 -290 5470 800 {lab=VSS}
 N 5470 -400 5560 -400 {lab=SUPPLY_OKB}
+N 1200 -300 1320 -300 {lab=CY}
+N 1320 -400 1320 -240 {lab=CY}
+N 1360 -800 1360 -430 {lab=VDD}
+N 1360 -370 1360 -270 {lab=CYB}
+N 1360 -210 1360 800 {lab=VSS}
+N 1360 -320 1520 -320 {lab=CYB}
+N 1520 -320 1520 -480 {lab=CYB}
+N 1520 -480 1560 -480 {lab=CYB}
+N 1600 -800 1600 -670 {lab=VDD}
+N 1600 -610 1600 -510 {lab=CP}
+N 1600 -450 1600 -230 {lab=CORE_HI}
+N 1600 -170 1600 800 {lab=VSS}
+N 1600 -320 1860 -320 {lab=CORE_HI}
+N 1800 -320 1800 -230 {lab=CORE_HI}
+N 1800 -170 1800 800 {lab=VSS}
+N 2230 -400 2230 -230 {lab=CORE_OK}
+N 2230 -170 2230 800 {lab=VSS}
 C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 800 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 5760 -200 0 0 {name=p3 lab=PGATE}
@@ -379,55 +385,6 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 150 0 0 {name=l24 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1040 150 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -640 0 0 {name=MCU[2:0]
-W=0.42
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1440 -670 0 0 {name=l26 sig_type=std_logic lab=VDD,CU_[2:1]}
-C {devices/lab_pin.sym} 1440 -610 0 0 {name=l27 sig_type=std_logic lab=CU_[2:1],CORE_LOW}
-C {devices/lab_pin.sym} 1440 -640 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 -640 0 1 {name=l29 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -450 0 0 {name=CCL model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -200 0 0 {name=MCS
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -200 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1560 -320 3 0 {name=l31 sig_type=std_logic lab=CORE_LOW}
-C {devices/lab_pin.sym} 1480 -20 0 0 {name=l32 sig_type=std_logic lab=CD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 150 0 0 {name=MCD
-W=10
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1440 150 0 0 {name=l33 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 1480 150 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 -480 0 0 {name=MIC1P
 W=1
 L=0.15
@@ -456,9 +413,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -320 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2040 -400 1 0 {name=l37 sig_type=std_logic lab=CORE_OK}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1990 -200 0 0 {name=CCO model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2110 -480 0 0 {name=MIC2P
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2110 -480 0 0 {name=MIC2P
 W=1
 L=0.15
 nf=1
@@ -469,11 +424,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 2130 -480 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2110 -320 0 0 {name=MIC2N
-W=0.42
+W=0.65
 L=0.15
 nf=1
 mult=1
@@ -486,7 +441,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2130 -320 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2300 -100 0 0 {name=l40 sig_type=std_logic lab=KK}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 150 0 0 {name=MK1
 W=0.42
 L=4
@@ -728,7 +682,7 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 4780 150 0 0 {name=l91 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 4820 150 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 5220 -480 0 0 {name=MIS1P
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 5220 -480 0 0 {name=MIS1P
 W=1
 L=0.15
 nf=1
@@ -739,11 +693,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 5240 -480 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 5220 -320 0 0 {name=MIS1N
-W=0.42
+W=0.65
 L=0.15
 nf=1
 mult=1
@@ -787,3 +741,83 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 5470 -320 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 5560 -400 0 1 {name=l98 sig_type=std_logic lab=SUPPLY_OKB}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -400 0 0 {name=MICYP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -400 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 -240 0 0 {name=MICYN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -240 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 -320 3 0 {name=l28 sig_type=std_logic lab=CYB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -640 0 0 {name=MCP
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -640 0 0 {name=l29 sig_type=std_logic lab=IBSU}
+C {devices/lab_pin.sym} 1600 -640 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1600 -560 0 1 {name=l31 sig_type=std_logic lab=CP}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -480 0 0 {name=MCS
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -480 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -200 0 0 {name=MCD
+W=0.55
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -200 0 0 {name=l33 sig_type=std_logic lab=VE1}
+C {devices/lab_pin.sym} 1600 -200 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 -320 3 0 {name=l37 sig_type=std_logic lab=CORE_HI}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=CCL model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 -400 1 0 {name=l40 sig_type=std_logic lab=KK}
+C {devices/lab_pin.sym} 2300 -400 0 1 {name=l99 sig_type=std_logic lab=CORE_OK}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2230 -200 0 0 {name=CCO model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 150 0 0 {name=l100 sig_type=std_logic lab=KK}
