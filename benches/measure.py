@@ -430,12 +430,23 @@ def reset_release(t, vdd, rst_n, reference, below=1.5):
     first = undefined[-1] + 1 if undefined.size else 0
     floor = vdd[first]
 
+    # a high interval counts once it comes within a tenth of the supply of the rail
     high = rst_n[first:] > 0.5 * vdd[first:]
-    if not high[-1]:
-        raise MeasureError("RST_N is low at the end of the record")
-    starts = np.flatnonzero(~high[:-1] & high[1:]) + first + 1
-    supplies = [vdd[first]] if high[0] else []
-    for index in starts:
+    full = rst_n[first:] > 0.9 * vdd[first:]
+    if not full[-1]:
+        raise MeasureError("RST_N is not high at the end of the record")
+    starts = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    if high[0]:
+        starts = np.concatenate(([0], starts))
+    ends = np.concatenate((starts[1:], [high.size]))
+    supplies = []
+    for start, end in zip(starts, ends):
+        if not full[start:end].any():
+            continue
+        index = start + first
+        if start == 0:
+            supplies.append(vdd[first])
+            continue
         margin = rst_n[index - 1:index + 1] - 0.5 * vdd[index - 1:index + 1]
         fraction = -margin[0] / (margin[1] - margin[0])
         supplies.append(vdd[index - 1] + fraction * (vdd[index] - vdd[index - 1]))

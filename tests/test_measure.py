@@ -584,6 +584,15 @@ def test_reset_release_counts_a_level_high_at_the_floor():
     assert pulses == 1
 
 
+def test_reset_release_needs_a_full_level():
+    # a level that stays at 0.6 of the supply is no pulse, one at the supply is
+    t, vdd, rst_n, reference = reset_record([(1.51 / 1.8e3, 1.0)])
+    partial = np.where((vdd > 0.6) & (vdd < 0.8), 0.6 * vdd, rst_n)
+    assert reset_release(t, vdd, partial, reference)[1] == 0
+    whole = np.where((vdd > 0.6) & (vdd < 0.8), vdd, rst_n)
+    assert reset_release(t, vdd, whole, reference)[1] == 1
+
+
 @pytest.mark.parametrize("first, second", [(1.53, 1.52), (1.52, 1.53)])
 def test_reset_release_takes_the_last_rise_in_time(first, second):
     # the supply ramps to 1.8 V, dips to 1.2 V at 1.05 ms and comes back in 100 us
@@ -599,7 +608,7 @@ def test_reset_release_takes_the_last_rise_in_time(first, second):
 
 def test_reset_release_rejects_bad_records():
     t, vdd, rst_n, reference = reset_record([(1.55 / 1.8e3, 1.1e-3)])
-    with pytest.raises(MeasureError, match="low at the end"):
+    with pytest.raises(MeasureError, match="not high at the end"):
         reset_release(t, vdd, rst_n, reference)
     t, vdd, rst_n, reference = reset_record([(1.55 / 1.8e3, 1.0)])
     with pytest.raises(MeasureError, match="never reaches"):
