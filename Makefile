@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/crown_trim.toml
 RECORDS := benches/records.toml
 
-.PHONY: all netlists schematics sar powerup slow-ramp supply-dip deps test check clean
+.PHONY: all netlists schematics sar powerup slow-ramp supply-dip reset-seeds deps test check clean
 
 all: netlists sar
 
@@ -30,6 +30,11 @@ supply-dip: all
 	mkdir -p build/records
 	$(SIGNOFF) sim $(RECORDS) supply_dip --corner tt,ss_cold,ff_hot -j 2 --out build/records/supply_dip \
 	  > build/records/supply_dip.log 2>&1; status=$$?; cat build/records/supply_dip.log; exit $$status
+
+reset-seeds: all
+	mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) reset --corner tt --samples 20 -j 2 --out build/records/reset_seeds \
+	  > build/records/reset_seeds.log 2>&1; status=$$?; cat build/records/reset_seeds.log; exit $$status
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
