@@ -4,7 +4,7 @@ CONFIG := signoff/crown_trim.toml
 CONFIGS := signoff/ct_core.toml signoff/ct_amp_input.toml $(CONFIG)
 RECORDS := benches/records.toml
 
-.PHONY: all netlists sar layout pictures powerup slow-ramp supply-dip deps test check clean
+.PHONY: all netlists sar layout pictures powerup slow-ramp supply-dip reset-seeds deps test check clean
 
 all: netlists sar layout
 
@@ -34,6 +34,11 @@ supply-dip: all
 	mkdir -p build/records
 	$(SIGNOFF) sim $(RECORDS) supply_dip --corner tt,ss_cold,ff_hot -j 2 --out build/records/supply_dip \
 	  > build/records/supply_dip.log 2>&1; status=$$?; cat build/records/supply_dip.log; exit $$status
+
+reset-seeds: all
+	mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) reset --corner tt --samples 20 -j 2 --out build/records/reset_seeds \
+	  > build/records/reset_seeds.log 2>&1; status=$$?; cat build/records/reset_seeds.log; exit $$status
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
