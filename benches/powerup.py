@@ -121,9 +121,8 @@ def ngspice(folder, name, deck):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {folder / name}.log")
-    # a failed dynamic gmin step hands over to true gmin and then source stepping,
-    # so only a failure of the last of them leaves a point unsolved
-    for pattern in [r"\berror\b", r"Transient op started", r"source stepping failed", r"timestep too small"]:
+    for pattern in [r"\berror\b", r"Transient op started", r"gmin stepping failed", r"source stepping failed",
+                    r"timestep too small"]:
         if re.search(pattern, log, re.IGNORECASE):
             raise BenchError(f"{name}: '{pattern}' in the ngspice log, see {folder / name}.log")
 
