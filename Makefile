@@ -3,8 +3,10 @@ PYTHON ?= python3
 CONFIG := signoff/crown_trim.toml
 CONFIGS := signoff/ct_core.toml signoff/ct_amp_input.toml $(CONFIG)
 RECORDS := benches/records.toml
+JOBS ?= $(shell nproc)
+CROSSINGS := ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
 
-.PHONY: all netlists sar layout pictures powerup slow-ramp supply-dip reset-seeds deps test check clean
+.PHONY: all netlists sar layout pictures powerup slow-ramp supply-dip reset-seeds corner-seeds crossings deps test check clean
 
 all: netlists sar layout
 
@@ -39,6 +41,17 @@ reset-seeds: all
 	mkdir -p build/records
 	$(SIGNOFF) sim $(RECORDS) reset --corner tt --samples 20 -j 2 --out build/records/reset_seeds \
 	  > build/records/reset_seeds.log 2>&1; status=$$?; cat build/records/reset_seeds.log; exit $$status
+
+corner-seeds: all
+	mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) powerup --corner ss_cold,ff_hot --samples 20 -j $(JOBS) --out build/records/corner_seeds \
+	  > build/records/corner_seeds.log 2>&1; status=$$?; cat build/records/corner_seeds.log; exit $$status
+
+# each block's shortest bench where the specification's ranges cross
+crossings: all
+	mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) powerup loop startup reset dac_endpoints --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	  --out build/records/crossings > build/records/crossings.log 2>&1; status=$$?; cat build/records/crossings.log; exit $$status
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
