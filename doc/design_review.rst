@@ -25,8 +25,8 @@ Faults in the plan
      - The loop starts closed and ``hold`` opens the loop switch, so PGATE keeps its own closed-loop bias
        on the mirror gates. The DAC reference is a copy of PGATE, so the search runs at the core's own
        current at every temperature.
-     - ``powerup`` offset over 20 seeds at tt (row offset_residual). The recorded ss_cold and ff_hot seed
-       runs are not made yet.
+     - ``powerup`` offset over 20 seeds at tt (row offset_residual), and the same seeds at ss_cold and ff_hot
+       in ``make corner-seeds`` (``doc/recorded_runs.rst``).
    * - R2
      - The comparator decided at a NAND threshold near 0.8 V while the loop holds OUT at PGATE (0.27 V cold),
        leaving 0.5 mV at 60 dB and about 1 mV of drift.
@@ -46,17 +46,18 @@ Faults in the plan
      - With a 1 ms ramp at ss_cold the search ran at 1.43 to 1.46 V and READY rose 85 us before the supply
        reached 1.62 V.
      - major
-     - A supply detector in ``ct_startup`` compares divided VDD with VOUT (1.54 V rising, 1.51 V falling
-       at tt) and, with the core sense, releases the SAR reset through a two-flop synchroniser. The first
-       cut leaves a hole, listed below as D7.
-     - ``powerup`` ready_time at every corner. The recorded 1 ms ramp runs are not made yet.
+     - A supply detector in ``ct_startup`` and the core sense release the SAR reset through a two-flop
+       synchroniser. The first cut compared divided VDD with VOUT and left a hole (D7, V3). The detector
+       now compares a VBE branch with a VBE and dVBE branch fed from divided VDD.
+     - ``powerup`` ready_time and ``reset`` (rows reset_pulses and reset_release) at every corner, and the
+       1 ms ramps of ``make slow-ramp``.
    * - R5
      - The kick only started the bias cell, so a closed-loop start or a dip after READY could leave the core
        at zero current.
      - major
      - The start-up stays armed. While VA is below a replica VBE (biased at 0.5 uA from the constant-gm
        cell, 42 mV below a running core) it pulls PGATE down and lifts LOADP.
-     - ``startup`` (row core_startup) at every corner. The recorded 10 us dip to 1.2 V is not made yet.
+     - ``startup`` (row core_startup) at every corner, and the 10 us dip to 1.2 V of ``make supply-dip``.
    * - R6
      - A power-up may cost 4 CPU minutes, and seeded rows at every corner would pass the CI time limit.
      - major
@@ -70,7 +71,8 @@ Faults in the plan
      - minor
      - 15.5 fixed units (15 units and a half unit of two in series) give plus or minus 15.5 LSB. A further
        half unit on the fixed side while CAL is high makes the search round to the nearest code.
-     - ``powerup`` code; a DAC end-point bench is not built yet.
+     - ``powerup`` code, and ``dac_endpoints`` (rows dac_monotonic, dac_low_span and dac_high_span) at every
+       corner.
    * - R8
      - The core alone gives about 80 uV of noise from 10 Hz to 100 kHz, leaving 60 uV for the amplifier.
      - minor
@@ -121,12 +123,82 @@ Departures of the first cut from the plan
      - ``ct_amp_output`` has no LOADM port, and the decision stage's reference leg is switched by CAL.
      - Nothing in the output stage uses LOADM, and the stage then draws no current after READY.
    * - D7
-     - The supply detector compares divided VDD with VOUT as planned, but below about 1.3 V VOUT has not
-       risen, so the comparator reports a good supply early. Only the core sense then holds the SAR in
-       reset.
-     - Not fixed in the first cut. The 20 us ramp of the benches reaches 1.62 V before the search starts,
-       so it does not show there. The recorded 1 ms ramp runs must show it and it stays on the pending list.
+     - The first cut's supply detector compared divided VDD with VOUT as planned, but below about 1.3 V VOUT
+       has not risen, so the comparator reported a good supply early.
+     - Replaced (V3). The detector now needs no VOUT, and ``ct_startup`` has no VOUT port.
    * - D8
      - ``ct_trim_dac`` has a CAL port, which switches in a half unit on LOADP during the search.
      - Without it the SAR ends on the code below the balance point, and the residual reaches 1 LSB of one
        sign instead of half an LSB of either sign.
+   * - D9
+     - The second stage's sink is ten stacks of two IBIAS units rather than five single units.
+     - V4. A stack carries half the current of a unit with about twice its output resistance, so the sink
+       stays a copy of the bias cell's own device.
+   * - D10
+     - The supply detector is a VBE against VBE and dVBE comparison fed from divided VDD, with its own
+       pnp units, rather than a comparison of divided VDD with VOUT.
+     - V3. VOUT is not valid at low supply, and the threshold of the new detector rests only on VBE, dVBE
+       and resistor ratios.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against the specification once it met every transistor row on the schematic.
+The runs named are those of ``signoff/crown_trim.toml`` unless another configuration is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - V1
+     - ``draw.py`` typed out every leaf cell as a grid of devices whose every pin was a net label, with no
+       wires, so no cell could be read as a circuit. The DAC's reference diode was one instance with
+       mult=44, so its 44 units shared one mismatch draw.
+     - major
+     - Every leaf cell is drawn by hand with wires, repeated devices as instance arrays, and ``draw.py``
+       and its tables are gone. The netlists of the six redrawn cells were compared once with the tables'
+       output: the same instances, connections and parameters apart from V2, with array names
+       (``XR3A_5`` became ``XR3A[5]``, net ``R3A_5`` became ``R3A_[5]``) and the diode as 44 units.
+       ``ct_startup`` was redesigned under V3 instead.
+     - ``check_netlist.py`` on every build (missing symbols, junction areas, port order, m and mult,
+       unlabelled nets). The one-off comparison is not part of CI.
+   * - V2
+     - Every res_high_po outside the supply detector was 1 um wide, which is not one of the kit's widths
+       and can't be drawn legally.
+     - major
+     - The resistors are the kit's 1.41 um device, ``res_high_po_1p41``, which Magic extracts, with the
+       lengths rescaled for the same values. The supply detector uses the 0.35 um device. The noise bench
+       checks the filter resistor's body against its thermal noise, because the core's units are arrays
+       whose names ``.noise`` can't reach. One extracted R2 unit gave 8.04 nV/sqrt(Hz) at VREF against
+       8.21 nV/sqrt(Hz) of thermal noise in a run at tt outside CI.
+     - LVS of ``ct_core`` (``signoff/ct_core.toml``), and the noise bench's resistor check at every corner.
+   * - V3
+     - Neither comparator in ``ct_startup`` was biased at low supply, both flags came from plain inverters,
+       and the detector compared against VOUT. With a 1 ms ramp at ss_cold RST_N was high from 0.61 to
+       1.00 V, the SAR calibrated at 0.84 to 0.88 V and READY rose at 0.90 V. A 10 us dip to 1.2 V at tt
+       left SUPPLY_OK high.
+     - blocker
+     - Each flag can rise only through a current from the bias cell and reads low by default. The supply
+       detector (D10) releases at 1.49 to 1.54 V and falls at 1.42 to 1.48 V over the corners and
+       crossings, with 13.6 mV of sigma over the 20 seeds at tt. The first cut's netlist on the same bench
+       gives 1 pulse at tt and 2 at ss_cold.
+     - ``reset`` (rows reset_pulses and reset_release) at every corner, ``make slow-ramp``, ``make
+       supply-dip`` and ``make reset-seeds``, and the review of the change below.
+   * - V4
+     - The DC loop gain was 67.8 dB at ff, 85 C and 1.62 V and 69.0 to 70.4 dB at the locked corners, short
+       of the 70 dB that R2 asks for.
+     - minor
+     - The second-stage sink is stacked (D9). The loop gain is now 71.1 to 75.4 dB at both ends of the
+       supply at every corner and at the crossings, with the phase margin within 1 degree of before.
+     - ``loop`` (row loop_dc_gain at 1.62 and 1.98 V at every corner), and ``make crossings``.
+   * - V5
+     - When HOLD fell, OUT was 0.37 V from the held PGATE and VOUT jumped by 43 mV at tt before settling.
+     - minor
+     - The Miller capacitor's switches follow CAL, as the plan had them, so the capacitor returns two
+       cycles before the loop switch closes. The step on VOUT is now 3.1 to 3.6 mV at the three corners.
+     - ``powerup`` figure hold_step_mv at every corner (printed, with no row).
