@@ -410,6 +410,15 @@ def logic_edges(t, signal, vdd):
     return rises, falls
 
 
+def _logic_floor(vdd, reference):
+    # logic levels count only once a gate held low by its inputs stays within
+    # a tenth of the supply of its rail
+    undefined = np.flatnonzero(~(reference < 0.1 * vdd))
+    if undefined.size and undefined[-1] == vdd.size - 1:
+        raise MeasureError("the reference gate never reads low")
+    return undefined[-1] + 1 if undefined.size else 0
+
+
 def reset_release(t, vdd, rst_n, reference, below=1.5):
     t = _axis(t, "t")
     vdd = _vector(vdd, "vdd")
@@ -422,12 +431,7 @@ def reset_release(t, vdd, rst_n, reference, below=1.5):
     if vdd.max() < below:
         raise MeasureError(f"supply never reaches {below:g} V")
 
-    # logic levels count only once a gate held low by its inputs stays within
-    # a tenth of the supply of its rail
-    undefined = np.flatnonzero(~(reference < 0.1 * vdd))
-    if undefined.size and undefined[-1] == t.size - 1:
-        raise MeasureError("the reference gate never reads low")
-    first = undefined[-1] + 1 if undefined.size else 0
+    first = _logic_floor(vdd, reference)
     floor = vdd[first]
 
     # a high interval counts once it comes within a tenth of the supply of the rail
@@ -482,3 +486,21 @@ def step_after(t, v, t_edge, lead, window):
     before = float(np.interp(t_edge - lead, t, v))
     _, peak = window_peak(t, np.abs(v - before), t_edge, t_edge + window)
     return peak
+
+
+def core_at_release_pct(t, vdd, rst_n, reference, va):
+    t = _axis(t, "t")
+    vdd = _vector(vdd, "vdd")
+    rst_n = _vector(rst_n, "rst_n")
+    reference = _vector(reference, "reference")
+    va = _vector(va, "va")
+    _same_length(t, "t", vdd=vdd, rst_n=rst_n, reference=reference, va=va)
+    if va[-1] <= 0:
+        raise MeasureError(f"VA ends at {va[-1]!r} V, so the core never ran")
+
+    # lowest VA, as a share of its final value, while RST_N is a full logic high
+    first = _logic_floor(vdd, reference)
+    high = np.flatnonzero(rst_n[first:] > 0.9 * vdd[first:]) + first
+    if not high.size:
+        raise MeasureError("RST_N never reaches a full logic high")
+    return 100 * va[high].min() / va[-1]

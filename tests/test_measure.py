@@ -7,6 +7,7 @@ import pytest
 from measure import (
     MeasureError,
     box_tc_ppm,
+    core_at_release_pct,
     dc_gain_db,
     decode_code,
     logic_edges,
@@ -691,3 +692,49 @@ def test_step_after_rejects_bad_input():
     v[500] = np.nan
     with pytest.raises(MeasureError):
         step_after(t, v, 5e-6, 50e-9, 2e-6)
+
+
+# core at the release of reset
+
+def core_record(core_start, release, supply_ramp=1e-6):
+    t = np.arange(4001) * 10e-9
+    vdd = np.minimum(1.8 * t / supply_ramp, 1.8)
+    dead = vdd < 0.3
+    reference = np.where(dead, 0.55 * vdd, 0.0)
+    rst_n = np.where(dead, 0.55 * vdd, np.where(t >= release, vdd, 0.0))
+    va = np.where(t >= core_start, 0.7, 0.0)
+    return t, vdd, rst_n, reference, va
+
+
+def test_core_at_release_known_answer():
+    t, vdd, rst_n, reference, va = core_record(core_start=2e-6, release=3e-6)
+    assert core_at_release_pct(t, vdd, rst_n, reference, va) == pytest.approx(100.0)
+    va = np.where(t >= 5e-6, 0.7, np.where(t >= 2e-6, 0.35, 0.0))
+    assert core_at_release_pct(t, vdd, rst_n, reference, va) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("core_start, release", [(3e-6, 2e-6), (2e-6, 3e-6)])
+def test_core_at_release_either_order(core_start, release):
+    t, vdd, rst_n, reference, va = core_record(core_start, release)
+    share = core_at_release_pct(t, vdd, rst_n, reference, va)
+    assert share == pytest.approx(0.0 if release < core_start else 100.0)
+
+
+def test_core_at_release_ignores_levels_below_the_logic_floor():
+    # RST_N follows the dead gate to half the supply below 0.3 V, which is no release
+    t, vdd, rst_n, reference, va = core_record(core_start=2e-6, release=3e-6)
+    rst_n = np.where(vdd < 0.3, vdd, rst_n)
+    assert core_at_release_pct(t, vdd, rst_n, reference, va) == pytest.approx(100.0)
+
+
+def test_core_at_release_rejects_bad_input():
+    t, vdd, rst_n, reference, va = core_record(core_start=2e-6, release=3e-6)
+    with pytest.raises(MeasureError):
+        core_at_release_pct(t, vdd, np.zeros_like(t), reference, va)
+    with pytest.raises(MeasureError):
+        core_at_release_pct(t, vdd, rst_n, reference, np.zeros_like(t))
+    with pytest.raises(MeasureError):
+        core_at_release_pct(t, vdd, rst_n, reference, va[:-1])
+    va[100] = np.nan
+    with pytest.raises(MeasureError):
+        core_at_release_pct(t, vdd, rst_n, reference, va)

@@ -26,9 +26,10 @@ of a running core} 480 340 0 0 0.2 0.2 {}
 T {estimated wiring} 570 640 0 0 0.2 0.2 {}
 T {mirror load} 740 -440 0 0 0.2 0.2 {}
 T {matched to MCL1} 1210 -455 0 0 0.2 0.2 {}
-T {core side} 890 -75 0 0 0.2 0.2 {}
-T {replica side, CY rises
-once VA passes VREP} 1010 -75 0 0 0.2 0.2 {}
+T {replica side} 890 -75 0 0 0.2 0.2 {}
+T {core side, CY falls once VA passes VREP.
+With no tail current CY floats high,
+which reads as a core that is off.} 1010 -75 0 0 0.2 0.2 {}
 T {0.25 uA tail} 1050 175 0 0 0.2 0.2 {}
 T {inverter} 1910 -455 0 0 0.2 0.2 {}
 T {inverter} 1910 -295 0 0 0.2 0.2 {}
@@ -90,12 +91,9 @@ T {50 fF to VSS} 5350 -160 0 0 0.2 0.2 {}
 T {inverter, drives the
 hysteresis switch} 5480 -455 0 0 0.2 0.2 {}
 T {inverter} 5480 -295 0 0 0.2 0.2 {}
-T {inverter} 1370 -355 0 0 0.2 0.2 {}
-T {inverter} 1370 -195 0 0 0.2 0.2 {}
 T {half of MP1, 0.5 uA
 from the bias cell} 1610 -595 0 0 0.2 0.2 {}
-T {open while the
-core is off} 1610 -435 0 0 0.2 0.2 {}
+T {closed by a low CY} 1610 -435 0 0 0.2 0.2 {}
 T {weak default pull-down from
 VE1, 8 to 170 nA over the
 corners; 0.55 um because
@@ -202,14 +200,9 @@ N 5430 -480 5430 -320 {lab=SUPPLY_OK}
 N 5470 -450 5470 -350 {lab=SUPPLY_OKB}
 N 5470 -290 5470 800 {lab=VSS}
 N 5470 -400 5560 -400 {lab=SUPPLY_OKB}
-N 1200 -300 1320 -300 {lab=CY}
-N 1320 -400 1320 -240 {lab=CY}
-N 1360 -800 1360 -430 {lab=VDD}
-N 1360 -370 1360 -270 {lab=CYB}
-N 1360 -210 1360 800 {lab=VSS}
-N 1360 -320 1520 -320 {lab=CYB}
-N 1520 -320 1520 -480 {lab=CYB}
-N 1520 -480 1560 -480 {lab=CYB}
+N 1200 -300 1520 -300 {lab=CY}
+N 1520 -300 1520 -480 {lab=CY}
+N 1520 -480 1560 -480 {lab=CY}
 N 1600 -800 1600 -670 {lab=VDD}
 N 1600 -610 1600 -510 {lab=CP}
 N 1600 -450 1600 -230 {lab=CORE_HI}
@@ -352,7 +345,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -100 0 0 {name=l19 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 840 -100 0 0 {name=l19 sig_type=std_logic lab=VREP}
 C {devices/lab_pin.sym} 880 -100 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 -100 0 1 {name=MC2
 W=4
@@ -367,7 +360,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -100 0 1 {name=l21 sig_type=std_logic lab=VREP}
+C {devices/lab_pin.sym} 1240 -100 0 1 {name=l21 sig_type=std_logic lab=VA}
 C {devices/lab_pin.sym} 1200 -100 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 -20 3 0 {name=l23 sig_type=std_logic lab=CT}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 150 0 0 {name=MCT
@@ -741,35 +734,6 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 5470 -320 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 5560 -400 0 1 {name=l98 sig_type=std_logic lab=SUPPLY_OKB}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 -400 0 0 {name=MICYP
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1360 -400 0 1 {name=l26 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 -240 0 0 {name=MICYN
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1360 -240 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1440 -320 3 0 {name=l28 sig_type=std_logic lab=CYB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -640 0 0 {name=MCP
 W=2
 L=4
