@@ -187,8 +187,9 @@ The runs named are those of ``signoff/crown_trim.toml`` unless another configura
        detector (D10) releases at 1.49 to 1.54 V and falls at 1.42 to 1.48 V over the corners and
        crossings, with 13.6 mV of sigma over the 20 seeds at tt. The first cut's netlist on the same bench
        gives 1 pulse at tt and 2 at ss_cold.
-     - ``reset`` (rows reset_pulses and reset_release) at every corner, ``make slow-ramp``, ``make
-       supply-dip`` and ``make reset-seeds``, and the review of the change below.
+     - ``reset`` (rows reset_pulses and reset_release) and ``reset_fast`` (row reset_fast_core) at every
+       corner, ``make slow-ramp``, ``make supply-dip`` and ``make reset-seeds``, and the review of the
+       change below (C1, C2).
    * - V4
      - The DC loop gain was 67.8 dB at ff, 85 C and 1.62 V and 69.0 to 70.4 dB at the locked corners, short
        of the 70 dB that R2 asks for.
@@ -202,3 +203,44 @@ The runs named are those of ``signoff/crown_trim.toml`` unless another configura
      - The Miller capacitor's switches follow CAL, as the plan had them, so the capacitor returns two
        cycles before the loop switch closes. The step on VOUT is now 3.1 to 3.6 mV at the three corners.
      - ``powerup`` figure hold_step_mv at every corner (printed, with no row).
+
+Review of the start-up change
+-----------------------------
+
+The redesigned ``ct_startup`` (V3) was reviewed by a reviewer who had no part in it and had only the
+specification, the change and the netlists of the cells that it connects to. The reviewer ran about 45
+short ngspice runs of ``ct_analog`` at the three corners and at five crossings, with supply ramps of 1 us
+to 1 ms, 10 us dips to 1.2 V and 20 seeds of the bias and start-up cells at tt and ss_cold. No fault was
+shown in the detector's threshold over corners and seeds (6 sigma to 1.62 V at ss_cold), its 85 mV of
+hysteresis, the supply flag at low supply, the dip, the current or the core sense margin once the core
+runs. The SAR, the extracted layout and mismatch at ff were not part of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - C1
+     - At ff, 85 C, CORE_OK read high with the core off on supply ramps of 1 to 3 us, and RST_N was high
+       for up to 0.9 us with VA at 0 V. With no tail current the sense pair's output CY floated high,
+       which read as a running core, and the bias cell's kick grounded IBSU, so the flag's current source
+       charged CORE_HI at once. The 20 us ramp showed a false CORE_OK behind a low SUPPLY_OK.
+     - major
+     - The sense pair's inputs are exchanged, so that CY is pulled low only by a running core and a
+       floating CY reads as a dead core. CY itself closes the flag's switch, and its inverter is gone.
+     - ``reset_fast`` (row reset_fast_core) at every corner. With the cell as reviewed the same bench gives
+       VA at -0.4 mV when RST_N rises at ff_hot, and 96.1 percent of its final value now. Ramps of 2, 3, 5
+       and 20 us at ff_hot gave 96.3 to 99.96 percent in runs outside CI.
+   * - C2
+     - The reset bench runs only the 1 ms ramp, judges only RST_N, has no dip, and counts pulses against a
+       fixed 1.5 V rather than the detector's own threshold.
+     - minor
+     - The 1.5 V count is the one that the reset requirement sets, and the release itself is bounded by
+       row reset_release (1.45 to 1.58 V). Fast ramps are judged against VA in ``reset_fast``, and the dip
+       is in ``make supply-dip``. Each bench takes its logic floor from its own copy of the reset gate,
+       because that floor moves with the ramp rate.
+     - ``reset``, ``reset_fast`` and ``make supply-dip``.

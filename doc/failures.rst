@@ -112,3 +112,55 @@ Trim end points judged with the loop closed
   read 14.7 and 16.3 LSB either side of zero. A calibrated part runs near zero offset, so the bench now
   holds PGATE at its closed-loop value, as the search does, and finds each code's offset where OUT crosses
   the held gate.
+
+Flag pulse when the bias cell started
+  With a tail mirrored from IBIAS, the supply comparator's pair switched on at 0.85 V at tt while its
+  loads could not yet carry the current. It drew channel charge out of both drains, lifted SY for about
+  0.5 us, and SUPPLY_OK pulsed. The tail is now a 20-unit resistor, so the pair runs from the first volt
+  of supply.
+
+Default pull-up too weak
+  Two standard 0.55/20 um pfets gave about 1 pA at 0.5 V, less than the leakage of the flag's sink, so the
+  flags read high from 0.38 to 0.79 V of supply at tt. The supply flag's pull-up is now three lvt
+  0.42/20 um pfets in series.
+
+Temperature sweep needing true gmin
+  With the core flag as a weak pull-up against an IBIAS sink, gmin stepping held the flag at "core
+  running", and dynamic gmin stepping failed at 18 of the 26 points of the power-up bench's sweep, which
+  the bench rejects. The core flag's default is now a pull-down, and the sweep converges without a
+  fallback. The bench also requires CORE_OK high at every point of the sweep.
+
+Flags following a ramp at ss, -40 C
+  Below 0.55 V the flag inverters were slower than the supply ramp. Each flag now has 50 fF of
+  cap_mim_m3_1 to VSS, and the supply flag's pre-flag node 50 fF to VDD.
+
+Flag inverters at 85 C
+  Below 0.3 V at ff, an inverter of a 1/0.15 um pfet and a 0.42/0.15 um nfet held its output high with its
+  input at the supply. The inverters that must output low use the kit's output-stage sizes (a 1 um hvt
+  pfet and a 0.65 um nfet).
+
+Long nfet model bin
+  An nfet_01v8 of 0.42/20 um stopped the simulation at ss with "Pclm is not positive", as the pfet of that
+  size had. The core flag's pull-down is 0.55/20 um.
+
+Supply comparator offset magnified
+  The detector's branches differ by only 62.5 mV for each volt of supply, so 1 mV of comparator offset
+  moves the threshold by 16 mV. An lvt 8/4 um pair alone gave 1.4 mV of sigma. The comparator is now four
+  standard 8/4 um nfets a side with lvt 0.5/16 um loads, about 0.75 mV of sigma.
+
+Reset bench reading a dead gate
+  At ss_cold the kit's and2 sat at 0.57 of the supply up to 0.58 V with both inputs low. The reset benches
+  count RST_N only above the supply at which a copy of the and2 with its inputs low reads within a tenth
+  of the supply of VSS (0.31 V at tt, 0.60 V at ss_cold, 0.12 V at ff_hot), and only when RST_N comes within
+  a tenth of the supply of VDD.
+
+Core flag high with the core off on a fast ramp
+  On supply ramps of 1 to 3 us at ff, 85 C, RST_N rose with VA still at 0 V. With no tail current the core
+  sense pair's output floated high, which read as a running core, while the bias cell's kick grounded
+  IBSU and made the flag's current source strong. The pair's inputs are now exchanged, so a floating
+  output reads as a dead core, and the ``reset_fast`` bench checks VA while RST_N is high on a 1 us ramp.
+
+Vref overshoot after a supply dip
+  During a dip to 1.2 V the loop drives PGATE low, and when the supply returns the mirrors run fully on
+  for about 5 us and Vref rises to about 1.7 V at tt while READY is low. This is not fixed; it is
+  recorded by ``make supply-dip``.
