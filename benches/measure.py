@@ -295,14 +295,15 @@ def dc_gain_db(freq, re, im):
     return 20 * math.log10(magnitude)
 
 
-def mean_window(t, v, t_start, t_stop):
+def _window(t, v, t_start, t_stop):
     t = _axis(t, "t")
     v = _vector(v, "v")
     _same_length(t, "t", v=v)
-    t_start = _scalar(t_start, "t_start")
-    t_stop = _scalar(t_stop, "t_stop")
+    return _window_with_edges(t, v, _scalar(t_start, "t_start"), _scalar(t_stop, "t_stop"))
 
-    times, values = _window_with_edges(t, v, t_start, t_stop)
+
+def mean_window(t, v, t_start, t_stop):
+    times, values = _window(t, v, t_start, t_stop)
     area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
     return area / (times[-1] - times[0])
 
@@ -460,17 +461,12 @@ def reset_release(t, vdd, rst_n, reference, below=1.5):
 
 
 def window_peak(t, v, t_start, t_stop):
-    t = _axis(t, "t")
-    v = _vector(v, "v")
-    _same_length(t, "t", v=v)
-    t_start = _scalar(t_start, "t_start")
-    t_stop = _scalar(t_stop, "t_stop")
-    times, values = _window_with_edges(t, v, t_start, t_stop)
+    times, values = _window(t, v, t_start, t_stop)
     index = int(np.argmax(values))
     return times[index], values[index]
 
 
-def step_after(t, v, t_edge, lead, window):
+def excursion_after(t, v, t_edge, lead, window):
     t = _axis(t, "t")
     v = _vector(v, "v")
     _same_length(t, "t", v=v)
@@ -482,10 +478,13 @@ def step_after(t, v, t_edge, lead, window):
     if t_edge - lead < t[0]:
         raise MeasureError(f"the record starts after {t_edge - lead!r}, so the level before the edge is unknown")
 
-    # largest move either way from the level just before the edge
+    # how far v leaves the span between its level before the edge and at the end of the window
     before = float(np.interp(t_edge - lead, t, v))
-    _, peak = window_peak(t, np.abs(v - before), t_edge, t_edge + window)
-    return peak
+    after = float(np.interp(t_edge + window, t, v))
+    low, high = min(before, after), max(before, after)
+    _, above = window_peak(t, v - high, t_edge, t_edge + window)
+    _, below = window_peak(t, low - v, t_edge, t_edge + window)
+    return max(above, below, 0.0)
 
 
 def core_at_release_pct(t, vdd, rst_n, reference, va):

@@ -23,8 +23,8 @@ DIP_EDGE = 1e-6
 PULSE_LIMIT = 1.5
 BITS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 INNER = "xdut.xsplit"
-STEP_LEAD = 50e-9
-STEP_WINDOW = 10e-6
+GLITCH_LEAD = 50e-9
+GLITCH_WINDOW = 10e-6
 PROBES = ["v(sup)", "v(ready)", "v(vref)", f"v({INNER}.va)", f"v({INNER}.vb)", "i(vsup)"] + \
     [f"v({INNER}.{bit})" for bit in BITS] + ["v(hold_d)", f"v({INNER}.vout)"]
 RECORD_PROBES = PROBES + ["v(vdd)", "v(rst_n)", f"v({INNER}.cal)"]
@@ -138,18 +138,18 @@ def powerup(env, folder, name, vdd, temp):
     start, stop = t[-1] - SETTLE_WINDOW, t[-1]
     levels = [measure.mean_window(t, data[f"v({INNER}.{bit})"], start, stop) for bit in BITS]
 
-    # step on VOUT as the loop closes at the end of calibration
+    # glitch on VOUT as the loop closes at the end of calibration, beyond the move that the new code makes
     _, hold_falls = measure.logic_edges(t, data["v(hold_d)"], np.full_like(t, vdd))
     if not hold_falls.size:
         raise BenchError("HOLD never falls, so the calibration did not end")
-    step = measure.step_after(t, data[f"v({INNER}.vout)"], hold_falls[-1], STEP_LEAD, STEP_WINDOW)
+    glitch = measure.excursion_after(t, data[f"v({INNER}.vout)"], hold_falls[-1], GLITCH_LEAD, GLITCH_WINDOW)
     return {
         "t_ready_us": t_ready,
         "vref_v": measure.mean_window(t, vref, start, stop),
         "offset_mv": measure.offset_mv(t, data[f"v({INNER}.vb)"], data[f"v({INNER}.va)"], start, stop),
         "idd_ua": -1e6 * measure.mean_window(t, data["i(vsup)"], start, stop),
         "code": measure.decode_code(levels, vdd),
-        "hold_step_mv": step * 1e3,
+        "hold_glitch_mv": glitch * 1e3,
     }
 
 
@@ -288,7 +288,7 @@ def main():
         return
 
     figures = powerup(env, folder, "powerup", vdd, temp)
-    for key in ["t_ready_us", "vref_v", "offset_mv", "idd_ua", "hold_step_mv"]:
+    for key in ["t_ready_us", "vref_v", "offset_mv", "idd_ua", "hold_glitch_mv"]:
         print(f"{key} = {figures[key]:.6g}")
     print(f"code = {figures['code']}")
 

@@ -10,6 +10,7 @@ from measure import (
     core_at_release_pct,
     dc_gain_db,
     decode_code,
+    excursion_after,
     logic_edges,
     mean_window,
     offset_mv,
@@ -20,7 +21,6 @@ from measure import (
     ready_time_us,
     reset_release,
     rms_noise_uv,
-    step_after,
     supply_crossing,
     window_peak,
 )
@@ -651,47 +651,51 @@ def test_window_peak_rejects_bad_window():
         window_peak(t, v[:-1], 1e-6, 9e-6)
 
 
-# step after an edge
+# excursion after an edge
 
-def test_step_after_known_answer():
+def test_excursion_after_known_answer():
     t = np.linspace(0, 10e-6, 1001)
     v = np.full_like(t, 0.8)
     v[(t > 5e-6) & (t < 5.5e-6)] += 0.0031
-    assert step_after(t, v, 5e-6, 50e-9, 2e-6) == pytest.approx(0.0031)
-    # a step before the edge is not counted
-    assert step_after(t, v, 6e-6, 50e-9, 2e-6) == pytest.approx(0.0)
+    assert excursion_after(t, v, 5e-6, 50e-9, 2e-6) == pytest.approx(0.0031)
+    # a bump before the edge is not counted
+    assert excursion_after(t, v, 6e-6, 50e-9, 2e-6) == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("first, second", [(0.004, -0.007), (-0.007, 0.004)])
-def test_step_after_either_sign_in_both_orders(first, second):
+def test_excursion_after_either_sign_in_both_orders(first, second):
     t = np.linspace(0, 10e-6, 1001)
     v = np.full_like(t, 0.8)
     v[(t > 5.2e-6) & (t < 5.4e-6)] += first
     v[(t > 5.6e-6) & (t < 5.8e-6)] += second
-    assert step_after(t, v, 5e-6, 50e-9, 2e-6) == pytest.approx(0.007)
+    assert excursion_after(t, v, 5e-6, 50e-9, 2e-6) == pytest.approx(0.007)
 
 
-def test_step_after_takes_the_level_just_before_the_edge():
+def test_excursion_after_leaves_out_the_move_itself():
+    # a settled move of 50 mV is no excursion, an overshoot of 10 mV past it is
     t = np.linspace(0, 10e-6, 1001)
-    v = np.where(t < 4e-6, 0.7, 0.8)
-    assert step_after(t, v, 5e-6, 50e-9, 2e-6) == pytest.approx(0.0)
-    assert step_after(t, v, 4.02e-6, 50e-9, 2e-6) == pytest.approx(0.1)
+    move = np.clip((t - 5e-6) / 1e-6, 0, 1) * 0.05
+    assert excursion_after(t, 0.8 + move, 5e-6, 50e-9, 3e-6) == pytest.approx(0.0)
+    assert excursion_after(t, 0.8 - move, 5e-6, 50e-9, 3e-6) == pytest.approx(0.0)
+    bump = np.where((t > 6.2e-6) & (t < 6.4e-6), 0.01, 0.0)
+    assert excursion_after(t, 0.8 + move + bump, 5e-6, 50e-9, 3e-6) == pytest.approx(0.01)
+    assert excursion_after(t, 0.8 - move - bump, 5e-6, 50e-9, 3e-6) == pytest.approx(0.01)
 
 
-def test_step_after_rejects_bad_input():
+def test_excursion_after_rejects_bad_input():
     t = np.linspace(0, 10e-6, 1001)
     v = np.full_like(t, 0.8)
     with pytest.raises(MeasureError):
-        step_after(t, v, 9e-6, 50e-9, 2e-6)
+        excursion_after(t, v, 9e-6, 50e-9, 2e-6)
     with pytest.raises(MeasureError):
-        step_after(t, v, 20e-9, 50e-9, 2e-6)
+        excursion_after(t, v, 20e-9, 50e-9, 2e-6)
     with pytest.raises(MeasureError):
-        step_after(t, v, 5e-6, -50e-9, 2e-6)
+        excursion_after(t, v, 5e-6, -50e-9, 2e-6)
     with pytest.raises(MeasureError):
-        step_after(t, v[:-1], 5e-6, 50e-9, 2e-6)
+        excursion_after(t, v[:-1], 5e-6, 50e-9, 2e-6)
     v[500] = np.nan
     with pytest.raises(MeasureError):
-        step_after(t, v, 5e-6, 50e-9, 2e-6)
+        excursion_after(t, v, 5e-6, 50e-9, 2e-6)
 
 
 # core at the release of reset
