@@ -50,7 +50,7 @@ corner-seeds: all
 # each block's shortest bench where the specification's ranges cross
 crossings: all
 	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) powerup loop startup reset dac_endpoints --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	$(SIGNOFF) sim $(RECORDS) powerup loop startup reset reset_fast dac_endpoints --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out build/records/crossings > build/records/crossings.log 2>&1; status=$$?; cat build/records/crossings.log; exit $$status
 
 deps:
