@@ -29,17 +29,17 @@ powerup: all
 # recorded runs, too long for sign-off
 slow-ramp: all
 	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) slow_ramp --corner ss_cold,ff_hot -j 2 --out build/records/slow_ramp \
+	$(SIGNOFF) sim $(RECORDS) slow_ramp --corner ss_cold,ff_hot -j $(JOBS) --out build/records/slow_ramp \
 	  > build/records/slow_ramp.log 2>&1; status=$$?; cat build/records/slow_ramp.log; exit $$status
 
 supply-dip: all
 	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) supply_dip --corner tt,ss_cold,ff_hot -j 2 --out build/records/supply_dip \
+	$(SIGNOFF) sim $(RECORDS) supply_dip --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/supply_dip \
 	  > build/records/supply_dip.log 2>&1; status=$$?; cat build/records/supply_dip.log; exit $$status
 
 reset-seeds: all
 	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) reset --corner tt --samples 20 -j 2 --out build/records/reset_seeds \
+	$(SIGNOFF) sim $(RECORDS) reset --corner tt --samples 20 -j $(JOBS) --out build/records/reset_seeds \
 	  > build/records/reset_seeds.log 2>&1; status=$$?; cat build/records/reset_seeds.log; exit $$status
 
 corner-seeds: all

@@ -184,9 +184,9 @@ The runs named are those of ``signoff/crown_trim.toml`` unless another configura
        left SUPPLY_OK high.
      - blocker
      - Each flag can rise only through a current from the bias cell and reads low by default. The supply
-       detector (D10) releases at 1.49 to 1.54 V and falls at 1.42 to 1.48 V over the corners and
-       crossings, with 13.6 mV of sigma over the 20 seeds at tt. The first cut's netlist on the same bench
-       gives 1 pulse at tt and 2 at ss_cold.
+       detector (D10) releases at 1.49 to 1.54 V over the corners and crossings, with 20.9 mV of sigma over
+       the 20 seeds at tt (``make reset-seeds``). Down-ramp runs outside CI gave a falling threshold of
+       1.42 to 1.48 V. The first cut's netlist on the reset bench gives 1 pulse at tt and 2 at ss_cold.
      - ``reset`` (rows reset_pulses and reset_release) and ``reset_fast`` (row reset_fast_core) at every
        corner, ``make slow-ramp``, ``make supply-dip`` and ``make reset-seeds``, and the review of the
        change below (C1, C2).
@@ -201,7 +201,8 @@ The runs named are those of ``signoff/crown_trim.toml`` unless another configura
      - When HOLD fell, OUT was 0.37 V from the held PGATE and VOUT jumped by 43 mV at tt before settling.
      - minor
      - The Miller capacitor's switches follow CAL, as the plan had them, so the capacitor returns two
-       cycles before the loop switch closes. The step on VOUT is now 3.1 to 3.6 mV at the three corners.
+       cycles before the loop switch closes. VOUT now leaves its path to the new value by 3.1 to 3.6 mV at the three corners, and by up to
+       36 mV in seeds whose code lies far from mid-scale (``make corner-seeds``).
      - ``powerup`` figure hold_step_mv at every corner (printed, with no row).
 
 Review of the start-up change

@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix. The runs were
-ngspice simulations at the corner named, on a hand netlist of the circuit while it was sized (the entries up
-to the slow comparator) and on the netlists of the xschem cells after that.
+Each entry is a failure met while the design was built, with its cause and the fix. The runs were ngspice
+simulations at the corner named, on a hand netlist of the circuit while it was sized (the entries up to the
+slow comparator), on the netlists of the xschem cells after that, and with ``ct_core`` and
+``ct_amp_input`` extracted from their layouts once those were drawn.
 
 Mirror length beyond the model
   The plan's 80/24 um mirrors stopped ngspice with no valid model. The pfet_01v8 bins end at L = 20 um.
@@ -103,8 +104,9 @@ Loop gain short at fast, hot and low supply
 Glitch at the end of calibration
   The Miller capacitor and the loop switch both followed HOLD, so the loop closed with OUT 0.37 V from the
   held PGATE and VOUT jumped by 43 mV at tt. The capacitor's switches now follow CAL, which falls two cycles
-  before HOLD. OUT returns to the held PGATE within 0.4 mV before the loop closes, and the step on VOUT is
-  3.1 mV at tt.
+  before HOLD. In a power-up at tt with the core extracted, OUT returned to the held PGATE within 0.4 mV
+  before the loop closed, and VOUT now leaves its path to the new value by 3.5 mV at tt (the power-up
+  bench's hold_glitch_mv). Seeds whose code lies far from mid-scale still show up to 36 mV.
 
 Trim end points judged with the loop closed
   A first DAC end-point bench held each code with the loop closed. Code 0 then put 7 mV of offset on the

@@ -21,49 +21,78 @@ closed again before READY rises. The calibrated reference then holds 0.800 V on 
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice, run by `signoff run
-signoff/crown_trim.toml` (the whole run that `make check` makes). No block is drawn yet, so no figure
-comes from an extracted layout, and the Python model is not built yet. Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors
-and capacitors). The mismatch run is 20 fixed seeds at tt.
+Every figure below comes from `make check`, as `.ci/run` runs it (the three `signoff run` calls),
+simulated in ngspice with `ct_core` and `ct_amp_input` extracted from their drawn layouts (Magic,
+capacitance only) and the other cells as schematics. No figure comes from the Python model, which is not
+built yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and
+capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors and capacitors). The mismatch run is 20 fixed seeds
+at tt.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| Vref after calibration | 0.788 to 0.812 V at tt, 0.784 to 0.816 V elsewhere | 0.8015 V | 0.8013 V | 0.7990 V | powerup |
-| Vref after calibration, 20 seeds | 0.788 to 0.812 V | 0.7952 to 0.8061 V | | | powerup |
-| residual offset, 20 seeds | 1 mV at most | 0.013 to 0.282 mV | | | powerup |
-| temperature coefficient (box, -40 to 85 C, 27 C code) | 50 ppm/C at most | 19.7 | 20.5 | 18.8 | powerup |
-| temperature coefficient, 20 seeds | 50 ppm/C at most | 10.0 to 29.5 | | | powerup |
-| time to READY and Vref within 0.5 percent | 100 us at most | 55.5 us | 56.5 us | 55.1 us | powerup |
-| supply current after READY | 40 uA at most, at tt | 31.2 uA | 25.9 uA | 38.2 uA | powerup |
-| DC PSRR | 45 dB at least | 55.4 dB | 53.7 dB | 55.2 dB | psrr |
-| ripple, 50 mV 10 MHz square on the supply | 10 mV peak to peak at most | 0.106 mV | 0.111 mV | 0.102 mV | ripple |
-| loop phase margin | 45 degrees at least | 66.6 | 79.0 | 63.9 | loop |
-| Vref after a 1 ms ramp, loop closed from the start | 0.784 to 0.816 V | 0.8014 V | 0.8013 V | 0.7990 V | startup |
-| output noise, 10 Hz to 100 kHz (stretch) | 100 uV at most | 150.9 uV | 144.8 uV | 154.0 uV | noise |
+| Vref after calibration | 0.788 to 0.812 V at tt, 0.784 to 0.816 V elsewhere | 0.8017 V | 0.8017 V | 0.7992 V | powerup |
+| Vref after calibration, 20 seeds | 0.788 to 0.812 V | 0.7950 to 0.8076 V | | | powerup |
+| residual offset, 20 seeds | 1 mV at most | 0.004 to 0.230 mV | | | powerup |
+| temperature coefficient (box, -40 to 85 C, 27 C code) | 50 ppm/C at most | 20.6 | 21.7 | 19.6 | powerup |
+| temperature coefficient, 20 seeds | 50 ppm/C at most | 13.9 to 39.1 | | | powerup |
+| time to READY and Vref within 0.5 percent | 100 us at most | 56.5 us | 56.5 us | 56.1 us | powerup |
+| supply current after READY | 40 uA at most, at tt | 32.8 uA | 27.3 uA | 40.1 uA | powerup |
+| DC PSRR | 45 dB at least | 59.9 dB | 58.9 dB | 59.6 dB | psrr |
+| ripple, 50 mV 10 MHz square on the supply | 10 mV peak to peak at most | 0.33 mV | 0.32 mV | 0.34 mV | ripple |
+| loop phase margin | 45 degrees at least | 65.7 | 79.5 | 62.3 | loop |
+| loop DC gain at 1.62 and 1.98 V | 70 dB at least | 72.9 to 74.4 dB | 73.3 to 75.4 dB | 71.1 to 72.3 dB | loop |
+| Vref after a 1 ms ramp, loop closed from the start | 0.784 to 0.816 V | 0.8017 V | 0.8017 V | 0.7992 V | startup |
+| supply at the release of RST_N, 1 ms ramp | 1.45 to 1.58 V | 1.516 V | 1.534 V | 1.492 V | reset |
+| RST_N pulses below 1.5 V, 1 ms ramp | none | 0 | 0 | 0 | reset |
+| lowest VA while RST_N is high, 1 us ramp | 50 percent of final at least | 99.7 | 99.9 | 96.1 | reset_fast |
+| trim reach below and above zero offset | 15 LSB at least each | 15.73, 15.27 | 15.66, 15.34 | 15.84, 15.16 | dac_endpoints |
+| trim codes 0, 15, 16, 31 out of order | none | 0 | 0 | 0 | dac_endpoints |
+| output noise, 10 Hz to 100 kHz (stretch) | 100 uV at most | 150.2 uV | 144.2 uV | 153.2 uV | noise |
+| VOUT of `ct_core` alone at its balancing PGATE | 0.784 to 0.816 V | 0.8007 V | 0.8004 V | 0.7986 V | balance (`signoff/ct_core.toml`) |
+| offset of the input pair and load mirror alone, 20 seeds | 7 mV at most | 0.12 to 1.83 mV | | | pair (`signoff/ct_amp_input.toml`) |
 
-The noise is an estimate from `.noise` of the reference with its calibration at rest, because ngspice has no
-periodic noise analysis. It misses the stretch row, mostly through the input pair, the pnp Q1 and the
-mirrors. The calibration found code 16 at every corner, and codes 10 to 21 over the 20 seeds, with 0.13 mV of
-offset left at tt. The supply current at ss_cold and ff_hot is given for reference, since the row applies
-at tt.
+The rows of the reset benches, the loop gain, the trim end points and the two drawn cells are the project's
+own. Both drawn cells are clean in DRC (Magic's full rules and the kit's KLayout deck) and match their
+schematics in LVS. `ct_core` is 174.5 by 142.9 um (24,932 um2) and `ct_amp_input` 33.0 by 44.9 um
+(1,481 um2).
 
-The rows of the model, the SAR testbench and its flow are not built yet. They stand in `signoff/pending`
-with every other part that is not built, and `signoff run` ends in SIGNOFF OPEN until they are done.
+The calibration found code 16 at every corner and codes 9 to 20 over the seeds. The trim step is 0.465 mV
+at tt. When the loop closes at the end of calibration, VOUT leaves its path to the new value by 3.5, 3.6
+and 3.1 mV at the three corners (`hold_glitch_mv`, with no row), and by up to 36 mV in the seeds recorded
+at ff_hot, where the code found lies far from mid-scale. The supply current at ss_cold and ff_hot is
+given for reference, since the row applies at tt. The start-up cell's supply detector and its flags draw
+about 3.5 uA of the 32.8 uA at tt.
+
+The noise is an estimate from `.noise` of the reference with its calibration at rest, because ngspice has
+no periodic noise analysis. It misses the stretch row. A `.noise` run of the schematic at tt gives its three
+largest contributors: the amplifier's input pair and load mirror (87.5 uV, 34 percent of the noise power),
+the pnp Q1 (62.1 uV, 17 percent, mostly its flicker noise) and the mirror M2 (52.9 uV, 12 percent). Without
+any amplifier noise at all the rest would still give 123 uV, so no resize of the amplifier meets the
+stretch. The core's own devices would need more current or a lower gain from offset to Vref (7.7 mV per
+mV), and that is not done.
+
+The runs too long for CI (seeds at ss_cold and ff_hot, slow supply ramps, a supply dip, the detector over
+the seeds, and every block's shortest bench at the crossings of the ranges) are make targets, and their
+results stand in `doc/recorded_runs.rst`. The rows of the model, the SAR testbench and its flow are not built
+yet. They stand in `signoff/pending` with every other part that is not built, and `signoff run
+signoff/crown_trim.toml` ends in SIGNOFF OPEN until they are done.
 
 ## Set-up
 
 The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and `d_cosim`, xschem,
-Icarus Verilog 13, Yosys, GNU make, Python 3.11 with numpy and pytest, and `signoff`, the sign-off tool
-that judges every row of the specification. The last line of `signoff run` is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+Magic, netgen, KLayout, Icarus Verilog 13, Yosys, GNU make, Python 3.11 with numpy and pytest, and
+`signoff`, the sign-off tool that judges every row of the specification. The last line of `signoff run` is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make powerup    # netlists the schematics, builds the SAR, and runs one power-up at tt (READY time and Vref)
-make check      # installs pytest and numpy, builds everything, runs the tests and signoff run whole
+make powerup    # netlists the schematics, draws the layouts, builds the SAR, and runs one power-up at tt
+make check      # installs pytest and numpy, builds everything, runs the tests and signoff run on each configuration
 ```
+
+The recorded runs are `make corner-seeds`, `make slow-ramp`, `make supply-dip`, `make reset-seeds` and
+`make crossings`, and `make pictures` draws the layout pictures in `doc/`.
 
 `.ci/run` calls `make check` and prints its own wall time.
 
@@ -75,7 +104,7 @@ make check      # installs pytest and numpy, builds everything, runs the tests a
 | `design/spice/` | `ct_amp` and `ct_analog`, hand-written SPICE above the leaf cells |
 | `design/rtl/` | the calibration SAR in SystemVerilog and its co-simulation wrapper |
 | `layout/` | Magic Tcl scripts of the drawn cells `ct_core` and `ct_amp_input`, and the script that draws their pictures in `doc/` |
-| `benches/` | ngspice decks, the power-up command bench and the measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks, the power-up command bench, the measurement code, and `records.toml`, the configuration of the recorded runs and crossing corners |
+| `signoff/` | the sign-off configurations (`crown_trim` and the drawn cells), the locked limits and the pending list |
 | `tests/` | tests of the measurement code, their cases, and the planted faults |
-| `doc/` | the plan review and the design failures met so far |
+| `doc/` | the plan review, the design failures met so far, the recorded runs and the pictures of the drawn cells |
