@@ -4,6 +4,7 @@ CONFIG := signoff/crown_trim.toml
 CONFIGS := signoff/ct_core.toml signoff/ct_amp_input.toml $(CONFIG)
 RECORDS := benches/records.toml
 JOBS ?= $(shell nproc)
+comma := ,
 CROSSINGS := ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
 
 .PHONY: all netlists sar layout pictures powerup slow-ramp supply-dip reset-seeds corner-seeds crossings deps test check clean
@@ -26,32 +27,29 @@ powerup: all
 	$(SIGNOFF) sim $(CONFIG) powerup --corner tt --samples 0 | tee build/powerup.log
 	@grep -o 't_ready_us=[^,]*, vref_v=[^,]*' build/powerup.log
 
-# recorded runs, too long for sign-off
-slow-ramp: all
+# recorded runs, too long for sign-off; $(call record,NAME,ARGUMENTS) keeps the log
+# and the exit status of signoff sim
+define record
 	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) slow_ramp --corner ss_cold,ff_hot -j $(JOBS) --out build/records/slow_ramp \
-	  > build/records/slow_ramp.log 2>&1; status=$$?; cat build/records/slow_ramp.log; exit $$status
+	$(SIGNOFF) sim $(2) -j $(JOBS) --out build/records/$(1) > build/records/$(1).log 2>&1; \
+	  status=$$?; cat build/records/$(1).log; exit $$status
+endef
+
+slow-ramp: all
+	$(call record,slow_ramp,$(RECORDS) slow_ramp --corner ss_cold$(comma)ff_hot)
 
 supply-dip: all
-	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) supply_dip --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/records/supply_dip \
-	  > build/records/supply_dip.log 2>&1; status=$$?; cat build/records/supply_dip.log; exit $$status
+	$(call record,supply_dip,$(RECORDS) supply_dip --corner tt$(comma)ss_cold$(comma)ff_hot)
 
 reset-seeds: all
-	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) reset --corner tt --samples 20 -j $(JOBS) --out build/records/reset_seeds \
-	  > build/records/reset_seeds.log 2>&1; status=$$?; cat build/records/reset_seeds.log; exit $$status
+	$(call record,reset_seeds,$(RECORDS) reset --corner tt --samples 20)
 
 corner-seeds: all
-	mkdir -p build/records
-	$(SIGNOFF) sim $(CONFIG) powerup --corner ss_cold,ff_hot --samples 20 -j $(JOBS) --out build/records/corner_seeds \
-	  > build/records/corner_seeds.log 2>&1; status=$$?; cat build/records/corner_seeds.log; exit $$status
+	$(call record,corner_seeds,$(CONFIG) powerup --corner ss_cold$(comma)ff_hot --samples 20)
 
 # each block's shortest bench where the specification's ranges cross
 crossings: all
-	mkdir -p build/records
-	$(SIGNOFF) sim $(RECORDS) powerup loop startup reset reset_fast dac_endpoints --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
-	  --out build/records/crossings > build/records/crossings.log 2>&1; status=$$?; cat build/records/crossings.log; exit $$status
+	$(call record,crossings,$(RECORDS) powerup loop startup reset reset_fast dac_endpoints --corner $(CROSSINGS) --samples 0)
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy

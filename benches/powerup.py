@@ -20,7 +20,6 @@ SETTLE_WINDOW = 10e-6
 SWEEP_AGREEMENT_MV = 1.0
 RECORD_TAIL = 100e-6
 DIP_EDGE = 1e-6
-PULSE_LIMIT = 1.5
 BITS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 INNER = "xdut.xsplit"
 GLITCH_LEAD = 50e-9
@@ -136,7 +135,6 @@ def powerup(env, folder, name, vdd, temp):
     t_ready = measure.ready_time_us(t, supply, ready, vref, supply_level=1.62, tolerance=0.005,
                                     final_window=SETTLE_WINDOW)
     start, stop = t[-1] - SETTLE_WINDOW, t[-1]
-    levels = [measure.mean_window(t, data[f"v({INNER}.{bit})"], start, stop) for bit in BITS]
 
     # glitch on VOUT as the loop closes at the end of calibration, beyond the move that the new code makes
     _, hold_falls = measure.logic_edges(t, data["v(hold_d)"], np.full_like(t, vdd))
@@ -148,7 +146,7 @@ def powerup(env, folder, name, vdd, temp):
         "vref_v": measure.mean_window(t, vref, start, stop),
         "offset_mv": measure.offset_mv(t, data[f"v({INNER}.vb)"], data[f"v({INNER}.va)"], start, stop),
         "idd_ua": -1e6 * measure.mean_window(t, data["i(vsup)"], start, stop),
-        "code": measure.decode_code(levels, vdd),
+        "code": code_in(data, vdd, start, stop),
         "hold_glitch_mv": glitch * 1e3,
     }
 
