@@ -166,3 +166,9 @@ Vref overshoot after a supply dip
   During a dip to 1.2 V the loop drives PGATE low, and when the supply returns the mirrors run fully on
   for about 5 us and Vref rises to about 1.7 V at tt while READY is low. This is not fixed; it is
   recorded by ``make supply-dip``.
+
+Emitters cut off by a removed wire load
+  Taking the wire-load capacitor Cw4 out of the drawn ``ct_core`` also removed the wire from the eight Q2
+  emitters to their VE label, and xschem named the emitters ``net1[0]`` to ``net1[7]``. The netlist check
+  looked only for names like ``net1`` and passed the cell. The wire is back, and the check now also fails
+  on unlabelled bus nets.
