@@ -113,12 +113,20 @@ let lsb_mv = abs(step)
 let low_span_lsb = -offset_0/step
 let high_span_lsb = offset_31/step
 let carry_lsb = (offset_16 - offset_15)/step
+
+* reach from zero offset in millivolts, signed along the trim's own direction, so
+* that a DAC of half-size units reads half and a reversed one reads negative
+let direction = step/abs(step)
+let low_reach_mv = -offset_0*direction
+let high_reach_mv = offset_31*direction
 let reversals = ((offset_15 - offset_0)/step le 0) + ((offset_16 - offset_15)/step le 0) + ((offset_31 - offset_16)/step le 0)
 if $vref_closed > 0.7 & $vref_closed < 0.9
   echo "lsb_mv = $&lsb_mv"
   echo "low_span_lsb = $&low_span_lsb"
   echo "high_span_lsb = $&high_span_lsb"
   echo "carry_lsb = $&carry_lsb"
+  echo "low_reach_mv = $&low_reach_mv"
+  echo "high_reach_mv = $&high_reach_mv"
   echo "reversals = $&reversals"
 else
   echo "vref is $vref_closed V with the loop closed, the reference is not running"
