@@ -18,26 +18,37 @@ AMPLIFIER_LEVEL = powerup.LEVELS[0]
 SWEEP = "dc temp -40 85 5"
 SEED_STEP = 25.0
 SEED_SWEEP = f"dc temp -40 85 {SEED_STEP:g}"
+NOMINAL_SWEEP = f"dc temp {ct.NOMINAL_TEMP:g} {ct.NOMINAL_TEMP:g} 1"
 LOOP_GAIN = 1e5
 GATE_BELOW_SUPPLY = 1.25
-IDEALITY_CURRENTS = (1e-6, 2e-6)
+# Q1's current at 27 C, forced on one unit in proportion to absolute temperature as the core runs it
+EMITTER_CURRENT = 2.5e-6
+UNIT_VOLTS = 0.1
+DRAIN_STEP = 0.1
+# gate loop of the mirror fixtures, in volts per uA of error
+GATE_GAIN = 100.0
 FIXTURE_CODES = (15, 16, 17)
 MIDDLE_CODE = 16
+# each bit alone, against code 0, at the ends of the range only, because every code costs a new balance
+STEP_CODES = (0, 1, 2, 4, 8)
+STEP_SWEEP = "dc temp -40 85 125"
 REPLICAS = 40
 AMPLIFIERS = 30
-OFFSET_SHAPES = 3
+# past the eighth, a shape of the seeded amplifiers carries under 1e-4 of their variance
+AMPLIFIER_SHAPES = 8
+DEVICE_SHAPES = 3
 MISMATCH_SEED = 11
 DRAWS = 1000
 DRAW_SEED = 20261225
-CALIBRATION_TEMP = 27.0
+CALIBRATION_TEMP = ct.NOMINAL_TEMP
 NOISE_BAND = (10.0, 100e3)
 PIN_LOAD = "2p"
 STRINGS = {"r1": ("VB", "VE"), "r3a": ("VA", "VSS"), "r3b": ("VB", "VSS"), "r2": ("VOUT", "VSS")}
 MIRRORS = {"d1": "VA", "d2": "VB", "d3": "VOUT"}
 EMITTERS = {"q1": "VA", "q2": "VE"}
-CORE_NODES = {"VA": "va", "VB": "vb", "VE": "xcore.ve", "VOUT": "vout", "VSS": "0"}
-CORE_PROBES = ["v(va)", "v(vb)", "v(xcore.ve)", "v(vout)", "v(pg)", "i(vr1)", "i(vr3a)", "i(vr3b)", "i(vr2)",
-               "v(qlow)", "v(qhigh)"]
+# every device on these nodes must belong to a group above, since the model has an equation for no other
+MODELLED_NODES = ("VA", "VB", "VE", "VOUT")
+CORE_PROBES = ["v(va)", "v(vb)", "v(vout)", "v(pg)"]
 OFFSET_RANGE = 50e-3
 # the default reltol of 1e-3 leaves VOUT of the core uncertain by 0.4 mV, a quarter of the agreement row
 TOLERANCE = ".option reltol=1e-5"
@@ -78,7 +89,23 @@ def core_groups(path):
     missing = [name for name, devices in groups.items() if not devices]
     if missing:
         raise BenchError(f"ct_core has no {', '.join(missing)} in {path}")
+
+    known = {id(device) for group in groups.values() for device in group}
+    others = [device.name for device in netlist.on_nodes(devices, MODELLED_NODES) if id(device) not in known]
+    if others:
+        raise BenchError(f"ct_core has {', '.join(others)} on {', '.join(MODELLED_NODES)}, which the model "
+                         f"does not describe")
     return groups
+
+
+def core_units(groups):
+    """Units in each pnp group and resistor string, every pnp one unit and every resistor another."""
+    units = {name: netlist.unit_count(groups[name], name) for name in list(EMITTERS) + list(STRINGS)}
+    for kind in [EMITTERS, STRINGS]:
+        shapes = {netlist.unit(groups[name][0]) for name in kind}
+        if len(shapes) != 1:
+            raise BenchError(f"{', '.join(kind)} are not built from one unit: {sorted(shapes)}")
+    return units
 
 
 def renamed(devices, tag, mapping):
@@ -123,77 +150,196 @@ def trim_nodes(tag):
     return " ".join(f"t{bit}_{tag}" for bit in reversed(range(ct.BITS)))
 
 
-def core_deck(env, vdd, groups):
-    """The core on an ideal loop, with copies of its strings and of Q1 biased as in the core."""
-    lines = ["* crown-trim core on an ideal loop, swept over temperature"] + cells(env)
-    lines += [f"vdd vdd 0 {vdd}", "xcore vdd 0 pg va vb vout ct_core"] + ideal_loop(vdd) + [""]
-    for name, (top, bottom) in STRINGS.items():
-        lines += [f"e{name} {name}_copy 0 {CORE_NODES[top]} 0 1", f"v{name} {name}_top {name}_copy 0"]
-        mapping = {top: f"{name}_top", "VSS": "0"}
-        if bottom != "VSS":
-            lines.append(f"e{name}b {name}_bottom 0 {CORE_NODES[bottom]} 0 1")
-            mapping[bottom] = f"{name}_bottom"
-        lines += renamed(groups[name], name, mapping)
-    for level, current in zip(["qlow", "qhigh"], IDEALITY_CURRENTS):
-        lines.append(f"i{level} 0 {level} {current}")
-        lines += renamed(groups["q1"], level, {"VSS": "0", "VA": level})
-    steps = ["save " + " ".join(CORE_PROBES), SWEEP, "wrdata core.txt " + " ".join(CORE_PROBES)]
-    return "\n".join(lines + control(steps)) + "\n"
-
-
 def following(temps, values):
-    """A source that follows the core's node over temperature."""
+    """A source that follows a node of the model over temperature."""
     points = ", ".join(f"{temp:g}, {value:.9g}" for temp, value in zip(temps, values))
     return f"pwl(temper, {points})"
 
 
-def amplifier_deck(env, vdd, code, core, output, header=None, sweep=SWEEP):
-    """The amplifier, its DAC and its start-up at one code, on the core's VA and gate over temperature.
+def proportional(current):
+    """A current in proportion to absolute temperature, current at 27 C."""
+    return f"{current:.9g}*(temper + {ct.KELVIN:g})/{ct.NOMINAL_TEMP + ct.KELVIN:g}"
+
+
+# device fixtures
+
+def devices_deck(env, groups, units):
+    """One pnp unit at Q1's current and at a Q2 unit's, and one resistor unit, over temperature."""
+    lines = ["* crown-trim pnp and resistor units over temperature"] + cells(env)
+    pnp = groups["q1"][:1]
+    low = EMITTER_CURRENT * units["q1"] / units["q2"]
+    for level, current in [("qlow", low), ("qhigh", EMITTER_CURRENT)]:
+        lines.append(f"b{level} 0 {level} i = {proportional(current)}")
+        lines += renamed(pnp, level, {"VSS": "0", EMITTERS["q1"]: level})
+    resistor = groups["r1"][0]
+    lines += [f"vunit unit 0 {UNIT_VOLTS}", resistor.line("unit", ["unit", "0"] + ["0"] * (len(resistor.nodes) - 2))]
+    probes = ["v(qlow)", "v(qhigh)", "i(vunit)"]
+    return "\n".join(lines + control(["save " + " ".join(probes), SWEEP, "wrdata devices.txt " + " ".join(probes)])) \
+        + "\n", low
+
+
+def read_devices(folder, low):
+    data = measure.read_wrdata(folder / "devices.txt", ["v(qlow)", "v(qhigh)", "i(vunit)"])
+    temps = data["scale"]
+    ratio = (temps + ct.KELVIN) / (ct.NOMINAL_TEMP + ct.KELVIN)
+    pnp = ct.Pnp.fit(temps, low * ratio, data["v(qlow)"], EMITTER_CURRENT * ratio, data["v(qhigh)"])
+    error = max(np.abs(pnp.vbe(low * ratio, temps) - data["v(qlow)"]).max(),
+                np.abs(pnp.vbe(EMITTER_CURRENT * ratio, temps) - data["v(qhigh)"]).max())
+    ohms = UNIT_VOLTS / np.abs(data["i(vunit)"])
+    resistor = ct.Drift.fit(temps, ohms)
+    return pnp, resistor, error, np.abs(resistor.at(temps) / ohms - 1).max()
+
+
+def gate_loop(tag, vdd, drain, target):
+    """A copy of M2 whose gate an ideal loop moves until M2 gives target (uA) to the drain source."""
+    start = vdd - GATE_BELOW_SUPPLY
+    return [f"v{tag} {tag}_d {drain} 0",
+            f"bg{tag} pg 0 v = max(0, min({vdd}, {start:.4g} + {GATE_GAIN:g}*(i(v{tag})*1e6 - {target})))",
+            f".nodeset v(pg)={start:.4g}"]
+
+
+def mirror_copy(groups, name, tag, drain):
+    node = MIRRORS[name]
+    return [f"v{tag} {tag}_d {drain} 0"] + renamed(groups[name], tag, {"VDD": "vdd", "PGATE": "pg", node: f"{tag}_d"})
+
+
+def mirrors_deck(env, vdd, groups, current, drain):
+    """M1, M2 and M3 at 27 C on one gate, all drains at VB, with M2 at the core's current."""
+    lines = ["* crown-trim mirrors at 27 C"] + cells(env) + [f"vdd vdd 0 {vdd}", f"vdrain drain 0 {drain:.9g}"]
+    lines += gate_loop("m2", vdd, "drain", f"{current * 1e6:.9g}")
+    lines += renamed(groups["d2"], "m2", {"VDD": "vdd", "PGATE": "pg", MIRRORS["d2"]: "m2_d"})
+    lines += mirror_copy(groups, "d1", "m1", "drain") + mirror_copy(groups, "d3", "m3", "drain")
+    probes = ["i(vm1)", "i(vm2)", "i(vm3)", "v(pg)"]
+    return "\n".join(lines + control(["save " + " ".join(probes), NOMINAL_SWEEP,
+                                      "wrdata mirrors.txt " + " ".join(probes)])) + "\n"
+
+
+def read_mirrors(folder, current):
+    data = measure.read_wrdata(folder / "mirrors.txt", ["i(vm1)", "i(vm2)", "i(vm3)", "v(pg)"])
+    if data["scale"].size != 1 or abs(data["scale"][0] - ct.NOMINAL_TEMP) > 1e-9:
+        raise BenchError(f"the mirror fixture ran at {data['scale']} C, not at 27 C alone")
+    reference = float(data["i(vm2)"][0])
+    if abs(reference / current - 1) > 1e-3:
+        raise BenchError(f"the mirror fixture holds M2 at {reference:.4g} A against {current:.4g} A")
+    return float(data["i(vm1)"][0]) / reference, float(data["i(vm3)"][0]) / reference
+
+
+def gate_deck(env, vdd, groups, temps, point):
+    """M2 at the model's current and VB over temperature, which gives PGATE, and two more copies a drain
+    step below and above VB, which give the mirrors' output conductance."""
+    lines = ["* crown-trim mirror gate over temperature"] + cells(env) + [f"vdd vdd 0 {vdd}"]
+    lines += [f"bdrain drain 0 v = {following(temps, point.vb)}",
+              f"btarget target 0 v = {following(temps, point.current * 1e6)}"]
+    lines += gate_loop("m2", vdd, "drain", "v(target)")
+    lines += renamed(groups["d2"], "m2", {"VDD": "vdd", "PGATE": "pg", MIRRORS["d2"]: "m2_d"})
+    for tag, step in [("low", -DRAIN_STEP), ("high", DRAIN_STEP)]:
+        lines.append(f"b{tag} {tag} 0 v = {following(temps, point.vb + step)}")
+        lines += mirror_copy(groups, "d2", f"m{tag}", tag)
+    probes = ["v(pg)", "i(vm2)", "i(vmlow)", "i(vmhigh)"]
+    return "\n".join(lines + control(["save " + " ".join(probes), SWEEP, "wrdata gate.txt " + " ".join(probes)])) \
+        + "\n"
+
+
+def read_gate(folder, temps, point):
+    data = measure.read_wrdata(folder / "gate.txt", ["v(pg)", "i(vm2)", "i(vmlow)", "i(vmhigh)"])
+    same_temperatures(data, temps, "gate")
+    if np.abs(data["i(vm2)"] / point.current - 1).max() > 1e-3:
+        raise BenchError("the gate fixture does not hold M2 at the model's current")
+    conductance = (data["i(vmlow)"] - data["i(vmhigh)"]) / (2 * DRAIN_STEP * data["i(vm2)"])
+    if np.any(conductance <= 0):
+        raise BenchError("the gate fixture gives M2 more current with less drain voltage")
+    return data["v(pg)"], ct.Drift.fit(temps, conductance)
+
+
+def same_temperatures(data, temps, name):
+    if data["scale"].size != temps.size or not np.allclose(data["scale"], temps):
+        raise BenchError(f"{name} has other temperatures than the model")
+
+
+def core_model(folder, env, vdd, groups, units, temps):
+    """The core from its device fixtures, and the gate voltage that carries its current."""
+    deck, low = devices_deck(env, groups, units)
+    run(folder, "devices", deck)
+    pnp, resistor, pnp_error, resistor_error = read_devices(folder, low)
+
+    # M2's current at zero offset does not depend on M3 or on the drains, so a first core with ideal
+    # mirrors places the mirror fixture, and M1's ratio then moves it by a few parts in 1e4
+    ideal = ct.Mirrors(1.0, 1.0, ct.Drift(0.0))
+    first = ct.solve_core(ct.Core(pnp, resistor, units, ideal), ct.NOMINAL_TEMP)
+    run(folder, "mirrors", mirrors_deck(env, vdd, groups, float(first.current), float(first.vb)))
+    m1, m3 = read_mirrors(folder, float(first.current))
+    point = ct.solve_core(ct.Core(pnp, resistor, units, ct.Mirrors(m1, m3, ct.Drift(0.0))), temps)
+    run(folder, "gate", gate_deck(env, vdd, groups, temps, point))
+    pgate, conductance = read_gate(folder, temps, point)
+    core = ct.Core(pnp, resistor, units, ct.Mirrors(m1, m3, conductance))
+    fits = {"pnp_fit_error_uv": pnp_error * 1e6, "resistor_fit_error_ppm": resistor_error * 1e6}
+    return core, pgate, fits
+
+
+def core_deck(env, vdd):
+    """The whole core on an ideal loop, only to compare with the model."""
+    lines = ["* crown-trim core on an ideal loop, swept over temperature"] + cells(env)
+    lines += [f"vdd vdd 0 {vdd}", "xcore vdd 0 pg va vb vout ct_core"] + ideal_loop(vdd)
+    steps = ["save " + " ".join(CORE_PROBES), SWEEP, "wrdata core.txt " + " ".join(CORE_PROBES)]
+    return "\n".join(lines + control(steps)) + "\n"
+
+
+def read_core(folder, temps):
+    data = measure.read_wrdata(folder / "core.txt", CORE_PROBES)
+    same_temperatures(data, temps, "the core")
+    if np.abs(data["v(vb)"] - data["v(va)"]).max() > 1e-5:
+        raise BenchError("the core's ideal loop leaves VA and VB apart")
+    if data["v(vout)"].min() < 0.5:
+        raise BenchError(f"the core has VOUT down to {data['v(vout)'].min():.3g} V, so it is not running")
+    return data
+
+
+# amplifier fixtures
+
+def amplifier_deck(env, vdd, code, temps, va, pgate, output, header=None, sweep=SWEEP, steps=False):
+    """The amplifier, its DAC and its start-up at one code, on the model's VA and gate over temperature,
+    and then at each of the step codes if asked.
 
     The core is a table here, because the ideal loop and the amplifier's own self-biased cells in one
     deck defeat the operating point search at ff.
     """
     lines = [f"* crown-trim amplifier at code {code}, swept over temperature"] + cells(env, header)
-    lines += [f"vdd vdd 0 {vdd}", f"bva va 0 v = {following(core['scale'], core['v(va)'])}",
-              f"bpg pg 0 v = {following(core['scale'], core['v(pg)'])}"]
+    lines += [f"vdd vdd 0 {vdd}", f"bva va 0 v = {following(temps, va)}", f"bpg pg 0 v = {following(temps, pgate)}"]
     lines += trim_sources("a", code, vdd) + amplifier("a", "va", "pg", trim_nodes("a"))
     lines += ["boffset offset 0 v = v(vb_a) - v(va)"]
-    steps = ["save v(offset)", sweep, f"wrdata {output}.txt v(offset)"]
-    return "\n".join(lines + control(steps)) + "\n"
+    commands = ["save v(offset)", sweep, f"wrdata {output}.txt v(offset)"]
+    for step in STEP_CODES if steps else ():
+        commands += [f"alter vt{bit}_a dc={vdd if step >> bit & 1 else 0}" for bit in range(ct.BITS)]
+        commands += [STEP_SWEEP, f"wrdata {output}_code{step}.txt v(offset)"]
+    return "\n".join(lines + control(commands)) + "\n"
 
 
-def read_core(folder):
-    data = measure.read_wrdata(folder / "core.txt", CORE_PROBES)
-    if np.abs(data["v(vb)"] - data["v(va)"]).max() > 1e-5:
-        raise BenchError("the core's ideal loop leaves VA and VB apart")
-    if data["v(vout)"].min() < 0.5:
-        raise BenchError(f"the core has VOUT down to {data['v(vout)'].min():.3g} V, so it is not running")
-    temps = data["scale"]
-    vt = ct.thermal_voltage(temps)
-    ideality = (data["v(qhigh)"] - data["v(qlow)"]) / (vt * np.log(IDEALITY_CURRENTS[1] / IDEALITY_CURRENTS[0]))
-    resistance = {name: np.abs(_string_volts(data, top, bottom) / data[f"i(v{name})"])
-                  for name, (top, bottom) in STRINGS.items()}
-    core = ct.Core(temp_c=temps, vbe=data["v(va)"], dvbe=data["v(va)"] - data["v(xcore.ve)"],
-                   vout=data["v(vout)"], ideality=float(np.mean(ideality)), **resistance)
-    return core, data
+def read_steps(folder, name, offset, seed_temps):
+    """Each bit's step (V) over the seed temperatures, a row a bit, from its own code against code 0; bit 4
+    from the mid-scale sweep. The ends of the range are interpolated in between."""
+    ends = np.array([seed_temps[0], seed_temps[-1]])
+    codes = {code: read_offset(folder, f"{name}_code{code}", ends) for code in STEP_CODES}
+    rows = [codes[1 << bit] - codes[0] for bit in range(ct.BITS - 1)]
+    rows.append(np.interp(ends, seed_temps, offset) - codes[0])
+    return np.array([np.interp(seed_temps, ends, row) for row in rows])
 
 
 def read_offset(folder, name, temps):
     data = measure.read_wrdata(folder / f"{name}.txt", ["v(offset)"])
-    if data["scale"].size != temps.size or not np.allclose(data["scale"], temps):
-        raise BenchError(f"{name} has other temperatures than the core")
+    same_temperatures(data, temps, name)
     if np.abs(data["v(offset)"]).max() > OFFSET_RANGE:
         raise BenchError(f"{name} is {np.abs(data['v(offset)']).max() * 1e3:.3g} mV off, so it is not running")
     return data["v(offset)"]
 
 
-def _string_volts(data, top, bottom):
-    low = 0.0 if bottom == "VSS" else data[f"v({CORE_NODES[bottom]})"]
-    return data[f"v({CORE_NODES[top]})"] - low
-
-
 def at_temperature(values, temps, temp):
     return float(np.interp(temp, temps, values))
+
+
+def at_column(values, temps, temp):
+    """Each row of values, read at temp."""
+    values = np.atleast_2d(values)
+    return np.array([np.interp(temp, temps, row) for row in values])
 
 
 def mismatch_header(env, folder, seed):
@@ -208,34 +354,61 @@ def mismatch_header(env, folder, seed):
     return path
 
 
-def elements_deck(env, header, vdd, groups, bias):
-    """Copies of each mirror, string and pnp group of the core, each copy its own mismatch draw."""
-    lines = ["* crown-trim core devices over mismatch"] + cells(env, header)
-    lines += [f"vdd vdd 0 {vdd}", f"vpg pg 0 {bias['PGATE']:.9g}"]
+# device mismatch over temperature
+
+def bias(temps, point, pgate):
+    """Node voltages and emitter currents of the model's core at zero offset, over temperature."""
+    return {"PGATE": pgate, "VA": point.va, "VB": point.vb, "VE": point.ve, "VOUT": point.vout,
+            "VSS": np.zeros_like(temps), "IQ1": point.q1, "IQ2": point.q2}
+
+
+def elements_deck(env, header, vdd, groups, temps, nodes):
+    """Copies of each mirror, string and pnp group of the core, each copy its own mismatch draw, on the
+    model's operating point over temperature."""
+    lines = ["* crown-trim core devices over mismatch"] + cells(env, header) + [f"vdd vdd 0 {vdd}"]
+    lines += [f"b{node.lower()} bias_{node.lower()} 0 v = {following(temps, nodes[node])}"
+              for node in ["PGATE", "VA", "VB", "VE", "VOUT"]]
+    shared = {node: f"bias_{node.lower()}" for node in ["VA", "VB", "VE", "VOUT"]}
+    shared["VSS"] = "0"
     probes = []
     for copy in range(REPLICAS):
         for name, node in MIRRORS.items():
             tag = f"{name}_{copy}"
-            lines.append(f"v{tag} {tag}_d 0 {bias[node]:.9g}")
-            lines += renamed(groups[name], tag, {"VDD": "vdd", "PGATE": "pg", node: f"{tag}_d"})
+            lines.append(f"v{tag} {tag}_d {shared[node]} 0")
+            lines += renamed(groups[name], tag, {"VDD": "vdd", "PGATE": "bias_pgate", node: f"{tag}_d"})
             probes.append(f"i(v{tag})")
         for name, (top, bottom) in STRINGS.items():
             tag = f"{name}_{copy}"
-            lines.append(f"v{tag} {tag}_t 0 {bias[top] - bias[bottom]:.9g}")
-            lines += renamed(groups[name], tag, {top: f"{tag}_t", bottom: "0", "VSS": "0"})
+            lines.append(f"v{tag} {tag}_t {shared[top]} 0")
+            lines += renamed(groups[name], tag, {top: f"{tag}_t", bottom: shared[bottom], "VSS": "0"})
             probes.append(f"i(v{tag})")
         for name, node in EMITTERS.items():
             tag = f"{name}_{copy}"
-            lines.append(f"i{tag} 0 {tag}_e {bias['I' + name.upper()]:.9g}")
+            lines.append(f"b{tag} 0 {tag}_e i = {following(temps, nodes['I' + name.upper()])}")
             lines += renamed(groups[name], tag, {"VSS": "0", node: f"{tag}_e"})
             probes.append(f"v({tag}_e)")
-    return "\n".join(lines + control(["op", "print " + " ".join(probes)])) + "\n", probes
+    steps = ["save " + " ".join(probes), SEED_SWEEP, "wrdata elements.txt " + " ".join(probes)]
+    return "\n".join(lines + control(steps)) + "\n", probes
 
 
-def linearity_deck(env, vdd, bias):
+def element_errors(data, pnp):
+    """Relative error of each copy against the mean of the copies, as rows over temperature: the current
+    for mirrors and strings, the saturation current for pnps."""
+    temps = data["scale"]
+    errors = {}
+    for name in list(MIRRORS) + list(STRINGS):
+        currents = np.abs([data[f"i(v{name}_{copy})"] for copy in range(REPLICAS)])
+        errors[name] = currents / currents.mean(axis=0) - 1
+    for name in EMITTERS:
+        vbe = np.array([data[f"v({name}_{copy}_e)"] for copy in range(REPLICAS)])
+        errors[name] = np.exp(-(vbe - vbe.mean(axis=0)) / pnp.slope(temps)) - 1
+    return errors
+
+
+def linearity_deck(env, vdd, nodes):
     """The amplifier balanced at every code, at the corner's temperature."""
     lines = ["* crown-trim trim linearity"] + cells(env)
-    lines += [f"vdd vdd 0 {vdd}", f"vva va 0 {bias['VA']:.9g}", f"vpg pg 0 {bias['PGATE']:.9g}"]
+    lines += [f"vdd vdd 0 {vdd}", f"vva va 0 {nodes['VA']:.9g}", f"vpg pg 0 {nodes['PGATE']:.9g}"]
     lines += trim_sources("a", 0, vdd) + amplifier("a", "va", "pg", trim_nodes("a"))
     steps = []
     for code in range(2 ** ct.BITS):
@@ -244,8 +417,8 @@ def linearity_deck(env, vdd, bias):
     return "\n".join(lines + control(steps)) + "\n"
 
 
-def linearity(folder, env, vdd, bias, trim):
-    run(folder, "linearity", linearity_deck(env, vdd, bias))
+def linearity(folder, env, vdd, nodes, trim):
+    run(folder, "linearity", linearity_deck(env, vdd, nodes))
     codes = np.arange(2 ** ct.BITS)
     measured = printed(folder, "linearity", [f"offset_{code}" for code in codes])
     unit = float(trim.unit)
@@ -264,13 +437,13 @@ def linearity(folder, env, vdd, bias, trim):
     print(f"reversals = {int(np.count_nonzero(np.diff(measured) / unit <= 0))}")
 
 
-def noise_deck(env, vdd, bias, band=NOISE_BAND):
+def noise_deck(env, vdd, nodes, band=NOISE_BAND):
     """Noise of the core with an ideal loop, of the amplifier balanced at its input, and of the filter."""
     lines = ["* crown-trim block noise"] + cells(env)
     lines += [f"vdd vdd 0 {vdd} ac 1", "xcore vdd 0 pg va vb vout ct_core"] + ideal_loop(vdd) + ["",
-              f"vva vaa 0 {bias['VA']:.9g}", f"vpg pga 0 {bias['PGATE']:.9g}"]
+              f"vva vaa 0 {nodes['VA']:.9g}", f"vpg pga 0 {nodes['PGATE']:.9g}"]
     lines += trim_sources("a", MIDDLE_CODE, vdd) + amplifier("a", "vaa", "pga", trim_nodes("a"))
-    lines += ["", f"vfin fin 0 {bias['VOUT']:.9g} ac 1", "xfilter fin fref 0 ct_filter", f"cpin fref 0 {PIN_LOAD}"]
+    lines += ["", f"vfin fin 0 {nodes['VOUT']:.9g} ac 1", "xfilter fin fref 0 ct_filter", f"cpin fref 0 {PIN_LOAD}"]
     sweep = "dec 20 {:g} {:g}".format(*band)
     steps = ["op", f"noise v(vout) vdd {sweep}", "setplot noise1", "wrdata noise_core.txt onoise_spectrum",
              f"noise v(vb_a,vaa) vdd {sweep}", "setplot noise3", "wrdata noise_amplifier.txt onoise_spectrum",
@@ -298,39 +471,36 @@ def printed(folder, name, probes):
     return np.array(result)
 
 
-def spreads(folder, env, vdd, groups, bias, temp, nominal, nominal_offset):
-    temps = nominal["scale"]
+def spreads(folder, env, vdd, groups, core, temps, nodes, nominal_offset):
+    """Each device group's relative error, a row for each seeded copy, and the seeded amplifiers' offset and
+    trim steps (V) less the nominal one's, each row the offset followed by the steps of bits 0 to 4."""
     header = mismatch_header(env, folder, MISMATCH_SEED)
-    deck, probes = elements_deck(env, header, vdd, groups, bias)
+    deck, probes = elements_deck(env, header, vdd, groups, temps, nodes)
     run(folder, "elements", deck)
-    values = dict(zip(probes, printed(folder, "elements", probes)))
-    sigma = {}
-    for name in list(MIRRORS) + list(STRINGS):
-        samples = np.abs([values[f"i(v{name}_{copy})"] for copy in range(REPLICAS)])
-        sigma[name] = float(np.std(samples / samples.mean(), ddof=1))
-    vt = float(ct.thermal_voltage(temp))
-    for name in EMITTERS:
-        vbe = np.array([values[f"v({name}_{copy}_e)"] for copy in range(REPLICAS)])
-        sigma[name] = float(np.std(np.exp(-(vbe - vbe.mean()) / vt), ddof=1))
+    data = measure.read_wrdata(folder / "elements.txt", probes)
+    seed_temps = data["scale"]
+    errors = element_errors(data, core.pnp)
+
+    name = "amplifier_steps"
+    run(folder, name, amplifier_deck(env, vdd, MIDDLE_CODE, temps, nodes["VA"], nodes["PGATE"], name,
+                                     sweep=SEED_SWEEP, steps=True))
+    nominal = np.concatenate([np.interp(seed_temps, temps, nominal_offset),
+                              read_steps(folder, name, read_offset(folder, name, seed_temps), seed_temps).ravel()])
 
     # one amplifier a run, since a deck of many copies takes gigabytes
-    seed_temps = np.arange(-40.0, 85.1, SEED_STEP)
-    curves = []
+    rows = []
     for seed in range(MISMATCH_SEED + 1, MISMATCH_SEED + 1 + AMPLIFIERS):
         name = f"amplifier_seed{seed}"
-        deck = amplifier_deck(env, vdd, MIDDLE_CODE, nominal, name, mismatch_header(env, folder, seed), SEED_SWEEP)
+        deck = amplifier_deck(env, vdd, MIDDLE_CODE, temps, nodes["VA"], nodes["PGATE"], name,
+                              mismatch_header(env, folder, seed), SEED_SWEEP, steps=True)
         run(folder, name, deck)
-        curves.append(read_offset(folder, name, seed_temps))
-
-    # the random part over the core's temperatures, less the nominal amplifier
-    nominal_at_seeds = np.interp(seed_temps, temps, nominal_offset)
-    offsets = np.array([np.interp(temps, seed_temps, row - nominal_at_seeds) for row in curves])
-    sigma["offset"] = float(np.std([np.interp(temp, temps, row) for row in offsets], ddof=1))
-    return sigma, offsets
+        offset = read_offset(folder, name, seed_temps)
+        rows.append(np.concatenate([offset, read_steps(folder, name, offset, seed_temps).ravel()]))
+    return errors, np.array(rows) - nominal, seed_temps
 
 
-def noise(folder, env, vdd, bias, gain, band=NOISE_BAND):
-    run(folder, "noise", noise_deck(env, vdd, bias, band))
+def noise(folder, env, vdd, nodes, gain, band=NOISE_BAND):
+    run(folder, "noise", noise_deck(env, vdd, nodes, band))
     spectra = {}
     for name, vector in [("core", "onoise_spectrum"), ("amplifier", "onoise_spectrum"),
                          ("filter", "onoise_spectrum")]:
@@ -349,26 +519,30 @@ def trim_at(trim, temps, temp):
     return ct.Trim(offset=at_temperature(trim.offset, temps, temp), unit=at_temperature(trim.unit, temps, temp))
 
 
-def draws(core, trim, sigma, offsets, corner_temp):
-    """A thousand draws of the core's mismatch, and of the amplifier's offset over temperature as the
-    principal shapes of the seeded runs, each calibrated at the corner and at 27 C."""
+def draws(core, temps, trim, shapes, amplifier_shapes, seed_temps, corner_temp):
+    """A thousand draws of every device group's error and of the amplifier's offset and trim steps over
+    temperature, each a sum of its seeded runs' principal shapes, calibrated at the corner and at 27 C."""
     rng = np.random.default_rng(DRAW_SEED)
-    names = list(MIRRORS) + list(STRINGS) + list(EMITTERS)
-    values = {name: rng.normal(0.0, sigma[name], size=(DRAWS, 1)) for name in names}
-    shapes = ct.offset_shapes(offsets, OFFSET_SHAPES)
-    curves = rng.normal(size=(DRAWS, shapes.shape[0])) @ shapes
-    temps = core.temp_c
+
+    def drawn(shape):
+        return rng.normal(size=(DRAWS, shape.shape[0])) @ shape
+
+    def spread(rows):
+        return np.array([np.interp(temps, seed_temps, row) for row in rows])
+
+    curves = {name: spread(drawn(shape)) for name, shape in shapes.items()}
+    amplifier = drawn(amplifier_shapes).reshape(DRAWS, ct.BITS + 1, seed_temps.size)
+    curves["offset"] = spread(amplifier[:, 0])
+    curves["steps"] = np.stack([spread(amplifier[:, 1 + bit]) for bit in range(ct.BITS)], axis=-1)
 
     def at(temp):
-        fields = {name: value[:, 0] for name, value in values.items()}
-        offset = np.array([np.interp(temp, temps, row) for row in curves])
-        return ct.Mismatch(offset=offset, **fields)
+        values = {name: at_column(values, temps, temp) for name, values in curves.items() if name != "steps"}
+        steps = np.stack([at_column(curves["steps"][..., bit], temps, temp) for bit in range(ct.BITS)], axis=-1)
+        return ct.Mismatch(steps=steps, **values)
 
-    here = at(corner_temp)
-    code, vref, offset, before = ct.calibrate(core.at(corner_temp), trim_at(trim, temps, corner_temp), here)
-    code_27, *_ = ct.calibrate(core.at(CALIBRATION_TEMP), trim_at(trim, temps, CALIBRATION_TEMP),
-                               at(CALIBRATION_TEMP))
-    loop, _, _ = ct.closed_loop(core, trim, code_27[:, None], ct.Mismatch(offset=curves, **values))
+    code, vref, offset, before = ct.calibrate(core, corner_temp, trim_at(trim, temps, corner_temp), at(corner_temp))
+    code_27, *_ = ct.calibrate(core, CALIBRATION_TEMP, trim_at(trim, temps, CALIBRATION_TEMP), at(CALIBRATION_TEMP))
+    loop, _, _ = ct.closed_loop(core, temps, trim, code_27[:, None], ct.Mismatch(**curves))
     return {"code": code, "vref_v": vref, "offset_mv": offset * 1e3, "offset_before_mv": before * 1e3,
             "tc_ppm": ct.box_tc_ppm(temps, loop), "code_27c": code_27}
 
@@ -387,10 +561,11 @@ def judge(result, vref_limits, unit):
 def write_draws(path, result):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["offset_before_mv", "offset_after_mv", "vref_v", "tc_ppm", "code"])
+        writer.writerow(["offset_before_mv", "offset_after_mv", "vref_v", "tc_ppm", "code", "code_27c"])
         for row in zip(result["offset_before_mv"], result["offset_mv"], result["vref_v"], result["tc_ppm"],
-                       result["code"]):
-            writer.writerow([f"{row[0]:.6g}", f"{row[1]:.6g}", f"{row[2]:.7g}", f"{row[3]:.5g}", int(row[4])])
+                       result["code"], result["code_27c"]):
+            writer.writerow([f"{row[0]:.6g}", f"{row[1]:.6g}", f"{row[2]:.7g}", f"{row[3]:.5g}", int(row[4]),
+                             int(row[5])])
 
 
 def arguments():
@@ -408,6 +583,11 @@ def write_spectrum(path, freq, density):
         writer.writerows([f"{f:.6g}", f"{d * 1e9:.5g}"] for f, d in zip(freq, density))
 
 
+def sweep_temperatures():
+    start, stop, step = (float(word) for word in SWEEP.split()[2:])
+    return np.arange(start, stop + step / 2, step)
+
+
 def main():
     options = arguments()
     env = powerup.environment()
@@ -416,38 +596,44 @@ def main():
     temp = float(env["SIGNOFF_TEMP"])
     corner = env.get("SIGNOFF_CORNER") or ""
     groups = core_groups(env["SIGNOFF_NETLIST"])
+    units = core_units(groups)
+    temps = sweep_temperatures()
 
-    # block parameters
-    run(folder, "core", core_deck(env, vdd, groups))
-    core, nominal = read_core(folder)
+    # core from its devices, and the amplifier on the model's VA and gate
+    core, pgate, fits = core_model(folder, env, vdd, groups, units, temps)
+    point = ct.solve_core(core, temps)
+    nodes = bias(temps, point, pgate)
     offsets = {}
     for code in FIXTURE_CODES:
         name = f"amplifier_{code}"
-        run(folder, name, amplifier_deck(env, vdd, code, nominal, name))
-        offsets[code] = read_offset(folder, name, core.temp_c)
+        run(folder, name, amplifier_deck(env, vdd, code, temps, point.va, pgate, name))
+        offsets[code] = read_offset(folder, name, temps)
     trim = ct.Trim.from_mid_scale(offsets[15], offsets[16], offsets[17])
-    temps = core.temp_c
-    bias = {"PGATE": at_temperature(nominal["v(pg)"], temps, temp), "VSS": 0.0}
-    for node in ["VA", "VB", "VOUT"]:
-        bias[node] = at_temperature(nominal[f"v({node.lower()})"], temps, temp)
-    bias["VE"] = at_temperature(nominal["v(xcore.ve)"], temps, temp)
-    here = core.at(temp)
-    bias["IQ1"], bias["IQ2"] = float(here.q1_current[0]), float(here.ptat[0])
-
-    gain = float(ct.sensitivity(here)[0])
+    here = {name: at_temperature(values, temps, temp) for name, values in nodes.items()}
+    gain = float(ct.sensitivity(core, temp))
 
     # records outside sign-off
     if options.linearity:
-        linearity(folder, env, vdd, bias, trim_at(trim, temps, temp))
+        linearity(folder, env, vdd, here, trim_at(trim, temps, temp))
         return
     if options.band:
-        freq, density = noise(folder, env, vdd, bias, gain, tuple(options.band))
+        freq, density = noise(folder, env, vdd, here, gain, tuple(options.band))
         write_spectrum(folder / "noise_model.csv", freq, density)
         print(f"noise_uvrms = {ct.rms(freq, density, *options.band) * 1e6:.4g}")
         return
 
+    for name, value in fits.items():
+        print(f"{name} = {value:.3g}")
+    print(f"pnp_xti = {core.pnp.exponent:.4g}")
+    print(f"pnp_eg_ev = {core.pnp.band_gap:.4g}")
+    print(f"pnp_emission = {core.pnp.emission.value:.5g}")
+    print(f"unit_kohm = {core.resistor.value / 1e3:.5g}")
+    print(f"unit_tc1_ppm = {core.resistor.tc1 * 1e6:.4g}")
+    print(f"mirror_m3 = {core.mirrors.m3:.6g}")
+    print(f"mirror_conductance_pct_per_v = {core.mirrors.conductance.at(temp) * 100:.4g}")
+
     unit = at_temperature(trim.unit, temps, temp)
-    code, *_ = ct.calibrate(core.at(CALIBRATION_TEMP), trim_at(trim, temps, CALIBRATION_TEMP))
+    code, *_ = ct.calibrate(core, CALIBRATION_TEMP, trim_at(trim, temps, CALIBRATION_TEMP))
     code = int(np.asarray(code).item())
     print(f"sensitivity_mv_per_mv = {gain:.4g}")
     print(f"lsb_mv = {abs(unit) * 1e3:.4g}")
@@ -456,23 +642,35 @@ def main():
     print(f"mid_scale_error_lsb = {np.abs(carry).max():.4g}")
     print(f"code = {code}")
 
+    # the core alone on an ideal loop, against the model's core at zero offset
+    run(folder, "core", core_deck(env, vdd))
+    alone = read_core(folder, temps)
+    print(f"core_error_mv = {np.abs(point.vout - alone['v(vout)']).max() * 1e3:.4g}")
+    print(f"pgate_error_mv = {np.abs(pgate - alone['v(pg)']).max() * 1e3:.4g}")
+
     # model against the whole circuit at the same held code
-    vref_model, _, _ = ct.closed_loop(core, trim, code)
+    vref_model, _, _ = ct.closed_loop(core, temps, trim, code)
     _, circuit_temps, vref_circuit = powerup.sweep(env, folder, vdd, code, [TOLERANCE])
     if circuit_temps.size != temps.size or not np.allclose(circuit_temps, temps):
-        raise BenchError("the circuit sweep and the core have other temperatures")
+        raise BenchError("the circuit sweep and the model have other temperatures")
     error = np.abs(vref_model - vref_circuit)
     print(f"vref_model_27c_v = {np.interp(CALIBRATION_TEMP, temps, vref_model):.6g}")
     print(f"vref_circuit_27c_v = {np.interp(CALIBRATION_TEMP, temps, vref_circuit):.6g}")
     print(f"vref_error_mv = {error.max() * 1e3:.4g}")
+    print(f"vref_error_worst_c = {temps[np.argmax(error)]:g}")
 
     # thousand draws
-    sigma, offsets = spreads(folder, env, vdd, groups, bias, temp, nominal, offsets[MIDDLE_CODE])
-    for name, value in sigma.items():
-        print(f"sigma_{name}_{'mv' if name == 'offset' else 'pct'} = {value * (1e3 if name == 'offset' else 100):.4g}")
-    drift = (offsets[:, -1] - offsets[:, 0]) / (temps[-1] - temps[0])
+    errors, amplifiers, seed_temps = spreads(folder, env, vdd, groups, core, temps, nodes, offsets[MIDDLE_CODE])
+    for name, rows in errors.items():
+        print(f"sigma_{name}_pct = {np.std(at_column(rows, seed_temps, temp), ddof=1) * 100:.4g}")
+    offset = amplifiers[:, :seed_temps.size]
+    print(f"sigma_offset_mv = {np.std(at_column(offset, seed_temps, temp), ddof=1) * 1e3:.4g}")
+    drift = (offset[:, -1] - offset[:, 0]) / (seed_temps[-1] - seed_temps[0])
     print(f"offset_drift_sigma_uv_per_c = {np.std(drift, ddof=1) * 1e6:.4g}")
-    result = draws(core, trim, sigma, offsets, temp)
+    steps = amplifiers[:, seed_temps.size:].reshape(-1, ct.BITS, seed_temps.size)
+    print(f"sigma_bit4_step_uv = {np.std(at_column(steps[:, 4], seed_temps, temp), ddof=1) * 1e6:.4g}")
+    shapes = {name: ct.offset_shapes(rows, DEVICE_SHAPES) for name, rows in errors.items()}
+    result = draws(core, temps, trim, shapes, ct.offset_shapes(amplifiers, AMPLIFIER_SHAPES), seed_temps, temp)
     write_draws(folder / "draws.csv", result)
     shares = judge(result, VREF_LIMITS.get(corner, VREF_CORNERS), abs(unit))
     before = result["offset_before_mv"]
@@ -483,11 +681,13 @@ def main():
     print(f"offset_after_max_mv = {np.abs(result['offset_mv']).max():.4g}")
     print(f"vref_draw_min_v = {result['vref_v'].min():.6g}")
     print(f"vref_draw_max_v = {result['vref_v'].max():.6g}")
+    print(f"tc_draw_min_ppm = {result['tc_ppm'].min():.4g}")
+    print(f"tc_draw_p95_ppm = {np.percentile(result['tc_ppm'], 95):.4g}")
     print(f"tc_draw_max_ppm = {result['tc_ppm'].max():.4g}")
     print(f"yield_pct = {shares['yield_pct']:.4g}")
 
     # noise
-    freq, density = noise(folder, env, vdd, bias, gain)
+    freq, density = noise(folder, env, vdd, here, gain)
     write_spectrum(folder / "noise_model.csv", freq, density)
     print(f"noise_uvrms = {ct.rms(freq, density, *NOISE_BAND) * 1e6:.4g}")
 

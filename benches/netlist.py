@@ -63,6 +63,42 @@ def _upper(node):
     return node.upper()
 
 
+def unit(device):
+    """Model and sizes of one kit device, so that two units compare equal when they are the same.
+
+    A multiplier other than 1 is refused, because it would make one instance count as several units.
+    """
+    sizes = {}
+    for parameter in device.parameters:
+        key, _, value = parameter.partition("=")
+        key, value = key.lower(), value.strip("'\"").lower()
+        if key in ("m", "mult"):
+            try:
+                if float(value) != 1:
+                    raise ValueError
+            except ValueError:
+                raise NetlistError(f"{device.name} has {parameter}, so it is not one unit") from None
+            continue
+        sizes[key] = value
+    return device.model.lower(), tuple(sorted(sizes.items()))
+
+
+def unit_count(devices, name):
+    """Number of units in a group whose devices are all one kit unit."""
+    if not devices:
+        raise NetlistError(f"{name} has no devices")
+    kinds = {unit(device) for device in devices}
+    if len(kinds) != 1:
+        raise NetlistError(f"{name} mixes {len(kinds)} kinds of device: {sorted(kinds)}")
+    return len(devices)
+
+
+def on_nodes(devices, nodes):
+    """Devices with a terminal on any of the nodes."""
+    nodes = {node.upper() for node in nodes}
+    return [device for device in devices if nodes & {_upper(node) for node in device.nodes}]
+
+
 def mirror_groups(devices, gate, supply):
     """Transistors whose gate is on gate, grouped by the node that their channel drives."""
     groups = {}

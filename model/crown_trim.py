@@ -1,18 +1,24 @@
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
+NOMINAL_TEMP = 27.0
 
 BITS = 5
 FIXED_UNITS = 15.5
 SEARCH_FIXED_UNITS = 16.0
 MID_SCALE = 16
-BISECTION_STEPS = 60
+BISECTION_STEPS = 64
+BRANCH_PASSES = 8
 LOOP_PASSES = 4
+# the Q2 current is searched between these, so that no exponential overflows
+Q2_BRACKET = (1e-10, 1e-4)
+
+CORE_UNITS = ("q1", "q2", "r1", "r3a", "r3b", "r2")
 
 
 class ModelError(ValueError):
@@ -35,77 +41,151 @@ def _checked(name, value, unit, positive=False):
     return array
 
 
+def _temperatures(temp_c, count=1):
+    temp_c = _checked("temp_c", temp_c, "C")
+    if temp_c.ndim != 1 or temp_c.size < count or np.any(np.diff(temp_c) <= 0):
+        raise ModelError(f"temp_c: at least {count} temperatures in increasing order")
+    if temp_c.min() <= -KELVIN:
+        raise ModelError("temp_c: below absolute zero")
+    return temp_c
+
+
 @dataclass
-class Core:
-    """Operating point of ct_core with the loop closed on VA = VB, at each temperature of temp_c."""
+class Drift:
+    """A value with first and second temperature coefficients about 27 C, as the kit writes its resistors."""
 
-    temp_c: np.ndarray     # C
-    vbe: np.ndarray        # V, Q1's emitter, which is VA and VB
-    dvbe: np.ndarray       # V, across R1, from VB to the Q2 emitters
-    r1: np.ndarray         # ohm
-    r3a: np.ndarray        # ohm, VA to ground
-    r3b: np.ndarray        # ohm, VB to ground
-    r2: np.ndarray         # ohm, VOUT to ground
-    vout: np.ndarray       # V, the core's own output at that point
-    ideality: float        # pnp emission coefficient
-
-    UNITS = {"temp_c": "C", "vbe": "V", "dvbe": "V", "r1": "ohm", "r3a": "ohm", "r3b": "ohm", "r2": "ohm",
-             "vout": "V", "ideality": "1"}
+    value: float
+    tc1: float = 0.0
+    tc2: float = 0.0
 
     def __post_init__(self):
         for item in fields(self):
-            positive = item.name != "temp_c"
-            setattr(self, item.name, _checked(item.name, getattr(self, item.name), self.UNITS[item.name], positive))
-        size = self.temp_c.size
-        for name in ["vbe", "dvbe", "r1", "r3a", "r3b", "r2", "vout"]:
-            if getattr(self, name).shape != (size,):
-                raise ModelError(f"{name}: {getattr(self, name).shape} points against {size} temperatures")
-        if size < 1 or np.any(np.diff(self.temp_c) <= 0):
-            raise ModelError("temp_c: temperatures in increasing order")
-
-    # branch currents that the equations of the reference give at this point
-    @property
-    def ptat(self):
-        return self.dvbe / self.r1
-
-    @property
-    def mirror_current(self):
-        return self.ptat + self.vbe / self.r3b
-
-    @property
-    def q1_current(self):
-        return self.mirror_current - self.vbe / self.r3a
-
-    @property
-    def output_ratio(self):
-        """M3 over M2, the current into R2 for each unit of mirror current."""
-        return self.vout / (self.r2 * self.mirror_current)
-
-    @property
-    def vt(self):
-        return self.ideality * thermal_voltage(self.temp_c)
-
-    @property
-    def saturation_q1(self):
-        return self.q1_current * np.exp(-self.vbe / self.vt)
-
-    @property
-    def saturation_q2(self):
-        return self.ptat * np.exp(-(self.vbe - self.dvbe) / self.vt)
+            setattr(self, item.name, float(_checked(item.name, getattr(self, item.name), "1")))
 
     def at(self, temp_c):
-        """The same core interpolated to other temperatures inside the swept range."""
-        temp_c = np.atleast_1d(np.asarray(temp_c, dtype=float))
-        if temp_c.min() < self.temp_c[0] or temp_c.max() > self.temp_c[-1]:
-            raise ModelError(f"{temp_c} C is outside the swept {self.temp_c[0]} to {self.temp_c[-1]} C")
-        values = {name: np.interp(temp_c, self.temp_c, getattr(self, name))
-                  for name in ["vbe", "dvbe", "r1", "r3a", "r3b", "r2", "vout"]}
-        return Core(temp_c=temp_c, ideality=self.ideality, **values)
+        delta = np.asarray(temp_c, dtype=float) - NOMINAL_TEMP
+        return self.value * (1 + self.tc1 * delta + self.tc2 * delta ** 2)
+
+    @classmethod
+    def fit(cls, temp_c, values):
+        temp_c = _temperatures(temp_c, 3)
+        values = _checked("values", values, "1")
+        if values.shape != temp_c.shape:
+            raise ModelError(f"values: {values.shape} points against {temp_c.size} temperatures")
+        second, first, value = np.polyfit(temp_c - NOMINAL_TEMP, values, 2)
+        if value == 0:
+            raise ModelError("values: zero at 27 C, so no relative coefficients")
+        return cls(value, first / value, second / value)
+
+
+@dataclass
+class Pnp:
+    """One pnp unit, I = IS(T) exp(VBE / (N(T) VT)) with the kit's law for the saturation current,
+    IS(T) = IS (T/T0)^XTI exp(EG/VT (T/T0 - 1)) about T0 = 27 C."""
+
+    saturation: float   # A at 27 C
+    exponent: float     # XTI
+    band_gap: float     # eV
+    emission: Drift     # N
+
+    def __post_init__(self):
+        self.saturation = float(_checked("saturation", self.saturation, "A", positive=True))
+        self.exponent = float(_checked("exponent", self.exponent, "1"))
+        self.band_gap = float(_checked("band_gap", self.band_gap, "eV", positive=True))
+        if not isinstance(self.emission, Drift) or self.emission.value <= 0:
+            raise ModelError("emission: a positive Drift")
+
+    def saturation_at(self, temp_c):
+        ratio = (np.asarray(temp_c, dtype=float) + KELVIN) / (NOMINAL_TEMP + KELVIN)
+        return self.saturation * ratio ** self.exponent * np.exp(self.band_gap / thermal_voltage(temp_c) * (ratio - 1))
+
+    def slope(self, temp_c):
+        return self.emission.at(temp_c) * thermal_voltage(temp_c)
+
+    def vbe(self, current, temp_c, units=1, error=0.0):
+        return self.slope(temp_c) * np.log(current / (units * (1 + error) * self.saturation_at(temp_c)))
+
+    def current(self, vbe, temp_c, units=1, error=0.0):
+        return units * (1 + error) * self.saturation_at(temp_c) * np.exp(vbe / self.slope(temp_c))
+
+    @classmethod
+    def fit(cls, temp_c, low_current, low_vbe, high_current, high_vbe):
+        """From one unit forced at two currents at each temperature. The emission coefficient comes from
+        the step between them, the saturation current's law from a least-squares fit of its logarithm."""
+        temp_c = _temperatures(temp_c, 3)
+        data = [_checked(name, value, unit, positive=True) for name, value, unit in [
+            ("low_current", low_current, "A"), ("low_vbe", low_vbe, "V"),
+            ("high_current", high_current, "A"), ("high_vbe", high_vbe, "V")]]
+        for array in data:
+            if array.shape != temp_c.shape:
+                raise ModelError(f"pnp fixture: {array.shape} points against {temp_c.size} temperatures")
+        low_current, low_vbe, high_current, high_vbe = data
+        if np.any(high_current <= low_current) or np.any(high_vbe <= low_vbe):
+            raise ModelError("pnp fixture: the high current must give the higher VBE")
+        vt = thermal_voltage(temp_c)
+        emission = Drift.fit(temp_c, (high_vbe - low_vbe) / (vt * np.log(high_current / low_current)))
+        slope = emission.at(temp_c) * vt
+        log_saturation = 0.5 * (np.log(low_current) - low_vbe / slope + np.log(high_current) - high_vbe / slope)
+        ratio = (temp_c + KELVIN) / (NOMINAL_TEMP + KELVIN)
+        columns = np.column_stack([np.ones_like(ratio), np.log(ratio), (ratio - 1) / vt])
+        (log_is, exponent, band_gap), *_ = np.linalg.lstsq(columns, log_saturation, rcond=None)
+        return cls(saturation=math.exp(log_is), exponent=exponent, band_gap=band_gap, emission=emission)
+
+
+@dataclass
+class Mirrors:
+    """M1 and M3 against M2 on one gate: their current for each unit of M2's with the drains equal (m1, m3),
+    and the relative output conductance (1/V) with which each follows its own drain."""
+
+    m1: float
+    m3: float
+    conductance: Drift
+
+    def __post_init__(self):
+        self.m1 = float(_checked("m1", self.m1, "1", positive=True))
+        self.m3 = float(_checked("m3", self.m3, "1", positive=True))
+        if not isinstance(self.conductance, Drift):
+            raise ModelError("conductance: a Drift")
+
+
+@dataclass
+class Core:
+    """ct_core from its devices: a pnp unit, a resistor unit, the units in each group, and the mirrors.
+
+    A branch is an object with drawn(core, temp_c, va, vb, current, mismatch) that returns the currents it
+    takes from VA and from VB, given M2's current; a current put into a node is a negative draw.
+    """
+
+    pnp: Pnp
+    resistor: Drift
+    units: dict
+    mirrors: Mirrors
+    branches: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if not isinstance(self.pnp, Pnp) or not isinstance(self.mirrors, Mirrors):
+            raise ModelError("pnp and mirrors: a Pnp and a Mirrors")
+        if not isinstance(self.resistor, Drift) or self.resistor.value <= 0:
+            raise ModelError("resistor: a positive Drift")
+        missing = [name for name in CORE_UNITS if name not in self.units]
+        if missing:
+            raise ModelError(f"units: no count for {', '.join(missing)}")
+        for name in CORE_UNITS:
+            count = self.units[name]
+            if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+                raise ModelError(f"units: {name} = {count!r} is not a whole count of units")
+
+    def resistance(self, name, temp_c, error=0.0):
+        return self.units[name] * self.resistor.at(temp_c) * (1 + error)
 
 
 @dataclass
 class Mismatch:
-    """Relative errors of one draw: mirrors d, resistors r, pnp saturation currents q; input offset in V."""
+    """Relative errors of one draw: mirrors d, resistor strings r, pnp saturation currents q. The input offset
+    at mid-scale and the error of each trim bit's step (bit 0 first, in the last axis) are in V.
+
+    Each may be an array over the draws and the temperatures, so that an error can move with temperature.
+    """
 
     d1: np.ndarray = 0.0
     d2: np.ndarray = 0.0
@@ -117,59 +197,83 @@ class Mismatch:
     q1: np.ndarray = 0.0
     q2: np.ndarray = 0.0
     offset: np.ndarray = 0.0
+    steps: np.ndarray = 0.0
 
     def __post_init__(self):
         for item in fields(self):
-            value = _checked(item.name, getattr(self, item.name), "V" if item.name == "offset" else "1")
-            if item.name != "offset" and np.any(value <= -1):
+            volts = item.name in ("offset", "steps")
+            value = _checked(item.name, getattr(self, item.name), "V" if volts else "1")
+            if volts and item.name == "steps" and value.ndim and value.shape[-1] != BITS:
+                raise ModelError(f"steps: {value.shape[-1]} bits against {BITS}")
+            if not volts and np.any(value <= -1):
                 raise ModelError(f"{item.name}: a relative error of -100 percent or less")
             setattr(self, item.name, value)
 
 
-def solve_core(core, vos=0.0, mismatch=None):
-    """Vref and mirror current of the core with VB - VA = vos held by the amplifier.
+@dataclass
+class Point:
+    """Operating point of the core: node voltages (V) and the currents of M2 and of the two emitters (A)."""
 
-    The Q2 current is found by bisection on its logarithm: branch B gives VE, VB and the mirror current,
-    and branch A must then carry that current in Q1 and R3a.
+    va: np.ndarray
+    vb: np.ndarray
+    ve: np.ndarray
+    vout: np.ndarray
+    current: np.ndarray
+    q1: np.ndarray
+    q2: np.ndarray
+
+
+def solve_core(core, temp_c, vos=0.0, mismatch=None):
+    """The core with VB - VA = vos held by the amplifier, at each temperature of temp_c.
+
+    The Q2 current is found by bisection on its logarithm: Q2 and R1 give VB, VB's node gives M2's current,
+    and M1 must then carry Q1 and R3a at VA.
     """
     m = mismatch or Mismatch()
-    vt = core.vt
-    r1 = core.r1 * (1 + m.r1)
-    r3a = core.r3a * (1 + m.r3a)
-    r3b = core.r3b * (1 + m.r3b)
-    r2 = core.r2 * (1 + m.r2)
-    is1 = core.saturation_q1 * (1 + m.q1)
-    is2 = core.saturation_q2 * (1 + m.q2)
+    temp_c = np.asarray(temp_c, dtype=float)
     vos = np.asarray(vos, dtype=float)
+    r1, r3a, r3b, r2 = (core.resistance(name, temp_c, getattr(m, name)) for name in ["r1", "r3a", "r3b", "r2"])
+    conductance = core.mirrors.conductance.at(temp_c)
 
-    def branches(log_q2):
+    def nodes(log_q2):
         q2 = np.exp(log_q2)
-        ve = vt * (log_q2 - np.log(is2))
+        ve = core.pnp.vbe(q2, temp_c, core.units["q2"], m.q2)
         vb = ve + r1 * q2
         va = vb - vos
         current = (q2 + vb / r3b) / (1 + m.d2)
-        return current, current * (1 + m.d1) - is1 * np.exp(va / vt) - va / r3a
+        drawn_a = 0.0
+        for _ in range(BRANCH_PASSES if core.branches else 1):
+            drawn_a, drawn_b = 0.0, 0.0
+            for branch in core.branches:
+                from_a, from_b = branch.drawn(core, temp_c, va, vb, current, m)
+                drawn_a, drawn_b = drawn_a + from_a, drawn_b + from_b
+            current = (q2 + vb / r3b + drawn_b) / (1 + m.d2)
+        q1 = core.pnp.current(va, temp_c, core.units["q1"], m.q1)
+        into_a = current * core.mirrors.m1 * (1 + m.d1) * (1 + conductance * (vb - va))
+        return q2, ve, vb, va, current, q1, into_a - q1 - va / r3a - drawn_a
 
-    nominal = np.log(core.ptat)
-    low = np.broadcast_to(nominal - 4.0, np.broadcast(nominal, vos, m.d1, m.q1, m.r1).shape).copy()
-    high = low + 5.0
+    shape = np.broadcast(temp_c, vos, *(getattr(m, item.name) for item in fields(m) if item.name != "steps")).shape
+    low = np.full(shape, math.log(Q2_BRACKET[0]))
+    high = np.full(shape, math.log(Q2_BRACKET[1]))
     for _ in range(BISECTION_STEPS):
         middle = 0.5 * (low + high)
-        _, residual = branches(middle)
-        above = residual > 0
+        above = nodes(middle)[-1] > 0
         low = np.where(above, middle, low)
         high = np.where(above, high, middle)
-    current, residual = branches(0.5 * (low + high))
-    if np.any(np.abs(residual) > 1e-3 * current):
+    q2, ve, vb, va, current, q1, residual = nodes(0.5 * (low + high))
+    if np.any(np.abs(residual) > 1e-3 * current) or np.any(high - low > 1e-9):
         raise ModelError("the core equations found no operating point in the bracket")
-    vref = r2 * core.output_ratio * current * (1 + m.d3)
-    return vref, current
+
+    # M3 follows its own drain, so VOUT = R2 k (1 + g (VB - VOUT)) with k its current at VB
+    k = current * core.mirrors.m3 * (1 + m.d3)
+    vout = r2 * k * (1 + conductance * vb) / (1 + r2 * k * conductance)
+    return Point(va=va, vb=vb, ve=ve, vout=vout, current=current, q1=q1, q2=q2)
 
 
-def sensitivity(core, step=1e-4):
+def sensitivity(core, temp_c, step=1e-4):
     """dVref/d(VB - VA), the gain from amplifier offset to the reference (about R2/(ZB - ZA))."""
-    up, _ = solve_core(core, step)
-    down, _ = solve_core(core, -step)
+    up = solve_core(core, temp_c, step).vout
+    down = solve_core(core, temp_c, -step).vout
     return (up - down) / (2 * step)
 
 
@@ -193,53 +297,62 @@ class Trim:
         unit = np.asarray(offset_17, dtype=float) - np.asarray(offset_16, dtype=float)
         return cls(offset=np.asarray(offset_15, dtype=float) + (FIXED_UNITS - 15) * unit, unit=unit)
 
-    def input_offset(self, code, scale=1.0, fixed=FIXED_UNITS, draw=0.0):
-        """VB - VA at balance with this code; the units carry the mirror current in ratio scale."""
-        return self.offset + draw + (np.asarray(code) - fixed) * self.unit * scale
+    def input_offset(self, code, scale=1.0, fixed=FIXED_UNITS, draw=0.0, steps=0.0):
+        """VB - VA at balance with this code; the units carry the mirror current in ratio scale. A draw is
+        the random offset at mid-scale, and steps add the random error of each bit that differs from it."""
+        offset = self.offset + draw + (np.asarray(code) - fixed) * self.unit * scale
+        steps = np.asarray(steps, dtype=float)
+        if steps.ndim:
+            offset = offset + scale * np.sum((_bits(code) - _bits(MID_SCALE)) * steps, axis=-1)
+        return offset
 
 
-def closed_loop(core, trim, code, mismatch=None):
-    """Vref, offset and current of the closed reference at a code, the DAC following the core's current."""
+def _bits(code):
+    return (np.asarray(code)[..., None] >> np.arange(BITS)) & 1
+
+
+def closed_loop(core, temp_c, trim, code, mismatch=None):
+    """Vref, offset and M2 current of the closed reference at a code, the DAC following the core's current."""
     m = mismatch or Mismatch()
-    _, nominal = solve_core(core)
+    nominal = solve_core(core, temp_c).current
     scale = 1.0
     for _ in range(LOOP_PASSES):
-        vos = trim.input_offset(code, scale, draw=m.offset)
-        vref, current = solve_core(core, vos, m)
-        scale = current / nominal
-    return vref, vos, current
+        vos = trim.input_offset(code, scale, draw=m.offset, steps=m.steps)
+        point = solve_core(core, temp_c, vos, m)
+        scale = point.current / nominal
+    return point.vout, vos, point.current
 
 
-def search(trim, draw, scale):
+def search(trim, draw, scale, steps=0.0):
     """The 5-bit SAR: a bit stays while the code still reads low, with 16 fixed units during the search."""
     code = np.zeros(np.broadcast(draw, scale, trim.unit).shape, dtype=int)
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
-        residual = trim.input_offset(trial, scale, fixed=SEARCH_FIXED_UNITS, draw=draw)
+        residual = trim.input_offset(trial, scale, fixed=SEARCH_FIXED_UNITS, draw=draw, steps=steps)
         still_low = residual / trim.unit < 0
         code = np.where(still_low, trial, code)
     return code
 
 
-def calibrate(core, trim, mismatch=None):
-    """Power-up at the core's single temperature: settle at mid-scale, hold the gate, search, close."""
+def calibrate(core, temp_c, trim, mismatch=None):
+    """Power-up at one temperature: settle at mid-scale, hold the gate, search, close."""
     m = mismatch or Mismatch()
-    if core.temp_c.size != 1:
-        raise ModelError("calibrate takes a core at one temperature")
-    _, settle_offset, settle_current = closed_loop(core, trim, MID_SCALE, m)
-    _, nominal = solve_core(core)
-    code = search(trim, m.offset, settle_current / nominal)
-    vref, offset, _ = closed_loop(core, trim, code, m)
+    if np.ndim(temp_c) != 0:
+        raise ModelError("calibrate takes one temperature")
+    _, settle_offset, settle_current = closed_loop(core, temp_c, trim, MID_SCALE, m)
+    nominal = solve_core(core, temp_c).current
+    code = search(trim, m.offset, settle_current / nominal, m.steps)
+    vref, offset, _ = closed_loop(core, temp_c, trim, code, m)
     return code, vref, offset, settle_offset
 
 
 def offset_shapes(curves, count):
-    """Principal shapes of the random offset over temperature, each scaled to one sigma.
+    """Principal shapes of a random error over temperature, each scaled to one sigma.
 
-    Each row of curves is one seeded amplifier less the nominal one, so that a draw is a sum of the
+    Each row of curves is one seeded run less the nominal one, so that a draw is a sum of the
     shapes with independent unit normal weights.
     """
-    curves = _checked("curves", curves, "V")
+    curves = _checked("curves", curves, "1")
     if curves.ndim != 2 or curves.shape[0] <= count:
         raise ModelError(f"curves: {curves.shape} runs against {count} shapes, more runs than shapes needed")
     _, singular, rows = np.linalg.svd(curves, full_matrices=False)
