@@ -35,7 +35,9 @@ switches and decision stage} 2415 75 0 0 0.2 0.2 {}
 T {frees the output plate
 too, so OUT cannot
 disturb LOADP} 2575 -60 0 0 0.2 0.2 {}
-T {lvt pair} 2775 -60 0 0 0.2 0.2 {}
+T {standard pmos, 0.5 um: an lvt or
+short one leaked into the freed plate
+at 85 C while OUT sat near VDD} 2775 -60 0 0 0.2 0.2 {}
 T {about 20 kohm, moves the
 right-half-plane zero out} 2915 -160 0 0 0.2 0.2 {}
 T {20 pF sets 60 degrees
@@ -47,8 +49,9 @@ shortest length} 3295 -330 0 0 0.2 0.2 {}
 T {capacitor plate} 3530 -305 0 0 0.2 0.2 {}
 T {2 kohm against 30 pF keeps
 its pole above 2 MHz} 3475 -25 0 0 0.2 0.2 {}
-T {small charge step
-on the held gate} 3675 -25 0 0 0.2 0.2 {}
+T {small charge step on the held gate;
+pmos of 0.5 um, since 0.15 um leaked
+into it with OUT near VDD} 3675 -25 0 0 0.2 0.2 {}
 T {loop switch to the core} 3815 -165 0 0 0.2 0.2 {}
 T {pmos copy} 4010 -425 0 0 0.2 0.2 {}
 T {1 uA tail} 4375 -320 0 0 0.2 0.2 {}
@@ -391,9 +394,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -100 0 0 {name=l9 sig_type=std_logic lab=CALB}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2740 -100 2 1 {name=SC2P
+C {sky130_fd_pr/pfet3_01v8.sym} 2740 -100 2 1 {name=SC2P
 W=2
-L=0.35
+L=0.5
 nf=1
 mult=1
 body=VDD
@@ -403,7 +406,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -100 0 0 {name=l10 sig_type=std_logic lab=CAL}
 C {devices/lab_wire.sym} 2840 -160 0 0 {name=l11 sig_type=std_logic lab=CCR}
@@ -469,7 +472,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 3420 -60 0 0 {name=l18 sig_type=std_logic lab=HOLDB}
 C {sky130_fd_pr/pfet3_01v8.sym} 3640 -60 2 1 {name=SLP
 W=4
-L=0.15
+L=0.5
 nf=1
 mult=1
 body=VDD
