@@ -8,23 +8,45 @@ T {mirrors} 260 -560 0 0 0.25 0.25 {}
 T {every resistor is a string of one 1.41/17.37 um unit, so that head and body track} 420 100 0 0 0.25 0.25 {}
 T {80/20 for 0.1 percent per pair,
 L at the model's 20 um limit} 430 -405 0 0 0.2 0.2 {}
-T {unit emitter, 2.5 uA at 27 C} 320 -112 0 0 0.2 0.2 {}
-T {49 units, R3/R1 = 9.8
-cancels the VBE slope} 575 20 0 0 0.2 0.2 {}
+T {unit emitter, 1.6 uA at 27 C} 320 -112 0 0 0.2 0.2 {}
+T {49 units, the CTAT
+share of the sum} 575 20 0 0 0.2 0.2 {}
 T {matched to M1} 1030 -405 0 0 0.2 0.2 {}
-T {5 units, dVBE of 53.8 mV
-gives 2.5 uA} 975 -115 0 0 0.2 0.2 {}
+T {8 units, dVBE of 53.8 mV gives 1.6 uA;
+the correction adds the rest of the PTAT} 975 -115 0 0 0.2 0.2 {}
 T {eight units, each
 its own mismatch draw} 982 60 0 0 0.2 0.2 {}
 T {R3b, matched to R3a} 1295 -100 0 0 0.2 0.2 {}
-T {0.75 percent narrower than M1
+T {0.3 percent narrower than M1
 to centre Vref at 0.800 V} 1630 -405 0 0 0.2 0.2 {}
-T {32 units, 0.800 V
-from 5.8 uA} 1675 -50 0 0 0.2 0.2 {}
+T {35 units, 0.800 V
+from 5.4 uA} 1675 -50 0 0 0.2 0.2 {}
 T {ring dummies of the
 3x3 pnp centroid} 1982 60 0 0 0.2 0.2 {}
 T {end dummies of the
 resistor rows} 2215 60 0 0 0.2 0.2 {}
+T {second-order correction, (VA - VQ)/R4 sunk from VA and VB} 2560 -620 0 0 0.25 0.25 {}
+T {flat copy of the mirror current,
+its width sets the PTAT share} 2420 -470 0 0 0.2 0.2 {}
+T {two units either side of Q1,
+at under half its density} 2370 -80 0 0 0.2 0.2 {}
+T {10 units, near R3/(XTI - 1)
+for the kit's XTI of 5} 2770 -180 0 0 0.2 0.2 {}
+T {keeps the amplifier
+biased while the
+correction is off} 2990 -480 0 0 0.2 0.2 {}
+T {loads at the density of MC, so CGATE
+rests at LOAD and the offset cancels} 3270 -480 0 0 0.2 0.2 {}
+T {forcing pair holds VC at VA, and its
+offset moves Vref by 3.5 mV per mV} 3270 -190 0 0 0.2 0.2 {}
+T {R4 current,
+half each} 3890 -480 0 0 0.2 0.2 {}
+T {half of MC} 4190 -480 0 0 0.2 0.2 {}
+T {tail follows the
+correction current} 3440 170 0 0 0.2 0.2 {}
+T {equal copies into VA and VB, while MNQ
+takes the R4 current back out of VQ
+so that Q3 stays at a flat current} 4490 170 0 0 0.2 0.2 {}
 N 40 -500 300 -500 {lab=VDD}
 N 300 -500 900 -500 {lab=VDD}
 N 900 -500 1500 -500 {lab=VDD}
@@ -109,7 +131,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1480 -380 0 0 {name=M3
-W=79.4
+W=79.76
 L=20
 nf=1
 mult=1
@@ -134,14 +156,14 @@ mult=1}
 C {devices/lab_pin.sym} 560 -50 0 0 {name=l3 sig_type=std_logic lab=VA,R3A_[1:48]}
 C {devices/lab_pin.sym} 540 -20 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 560 10 0 0 {name=l5 sig_type=std_logic lab=R3A_[1:48],VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 960 -150 0 0 {name=R1[1:5]
+C {sky130_fd_pr/res_high_po_1p41.sym} 960 -150 0 0 {name=R1[1:8]
 L=17.37
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 960 -180 0 0 {name=l7 sig_type=std_logic lab=VB,R1_[1:4]}
+C {devices/lab_pin.sym} 960 -180 0 0 {name=l7 sig_type=std_logic lab=VB,R1_[1:7]}
 C {devices/lab_pin.sym} 940 -150 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 960 -120 0 0 {name=l9 sig_type=std_logic lab=R1_[1:4],VE}
+C {devices/lab_pin.sym} 960 -120 0 0 {name=l9 sig_type=std_logic lab=R1_[1:7],VE}
 C {devices/lab_wire.sym} 1040 -40 0 0 {name=l10 sig_type=std_logic lab=VE}
 C {sky130_fd_pr/pnp_05v5.sym} 940 20 0 0 {name=Q2[0:7]
 model=pnp_05v5_W3p40L3p40
@@ -155,14 +177,14 @@ mult=1}
 C {devices/lab_pin.sym} 1280 -160 0 0 {name=l12 sig_type=std_logic lab=VB,R3B_[1:48]}
 C {devices/lab_pin.sym} 1260 -130 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l14 sig_type=std_logic lab=R3B_[1:48],VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1660 -100 0 0 {name=R2[1:32]
+C {sky130_fd_pr/res_high_po_1p41.sym} 1660 -100 0 0 {name=R2[1:35]
 L=17.37
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1660 -130 0 0 {name=l16 sig_type=std_logic lab=VOUT,R2_[1:31]}
+C {devices/lab_pin.sym} 1660 -130 0 0 {name=l16 sig_type=std_logic lab=VOUT,R2_[1:34]}
 C {devices/lab_pin.sym} 1640 -100 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1660 -70 0 0 {name=l18 sig_type=std_logic lab=R2_[1:31],VSS}
+C {devices/lab_pin.sym} 1660 -70 0 0 {name=l18 sig_type=std_logic lab=R2_[1:34],VSS}
 C {sky130_fd_pr/pnp_05v5.sym} 1940 20 0 0 {name=QD[0:15]
 model=pnp_05v5_W3p40L3p40
 m=1
@@ -172,3 +194,298 @@ L=17.37
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
+N 1500 -500 2600 -500 {lab=VDD}
+N 2600 -500 3020 -500 {lab=VDD}
+N 3020 -500 3320 -500 {lab=VDD}
+N 3320 -500 3620 -500 {lab=VDD}
+N 3620 -500 3920 -500 {lab=VDD}
+N 3920 -500 4220 -500 {lab=VDD}
+C {sky130_fd_pr/pfet3_01v8.sym} 2580 -380 0 0 {name=MQ
+W=21.44
+L=20
+nf=1
+mult=1
+body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 2600 -500 2600 -410 {lab=VDD}
+C {devices/lab_pin.sym} 2560 -380 0 0 {name=lc1 sig_type=std_logic lab=PGATE}
+C {sky130_fd_pr/pfet3_01v8.sym} 3000 -380 0 0 {name=MBP
+W=1
+L=20
+nf=1
+mult=1
+body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 3020 -500 3020 -410 {lab=VDD}
+C {devices/lab_pin.sym} 2980 -380 0 0 {name=lc2 sig_type=std_logic lab=PGATE}
+C {sky130_fd_pr/pfet3_01v8.sym} 3300 -380 0 0 {name=MFL
+W=16
+L=20
+nf=1
+mult=1
+body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 3320 -500 3320 -410 {lab=VDD}
+C {devices/lab_pin.sym} 3280 -380 0 0 {name=lc3 sig_type=std_logic lab=LOAD}
+C {sky130_fd_pr/pfet3_01v8.sym} 3600 -380 0 0 {name=MFO
+W=16
+L=20
+nf=1
+mult=1
+body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 3620 -500 3620 -410 {lab=VDD}
+C {devices/lab_pin.sym} 3580 -380 0 0 {name=lc4 sig_type=std_logic lab=LOAD}
+C {sky130_fd_pr/pfet3_01v8.sym} 3900 -380 0 0 {name=MC[1:2]
+W=16
+L=20
+nf=1
+mult=1
+body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 3920 -500 3920 -410 {lab=VDD}
+C {devices/lab_pin.sym} 3880 -380 0 0 {name=lc5 sig_type=std_logic lab=CGATE}
+C {sky130_fd_pr/pfet3_01v8.sym} 4200 -380 0 0 {name=MD
+W=16
+L=20
+nf=1
+mult=1
+body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 4220 -500 4220 -410 {lab=VDD}
+C {devices/lab_pin.sym} 4180 -380 0 0 {name=lc6 sig_type=std_logic lab=CGATE}
+N 2600 -350 2600 -180 {lab=VQ}
+C {sky130_fd_pr/pnp_05v5.sym} 2580 -150 0 0 {name=Q3[1:2]
+model=pnp_05v5_W3p40L3p40
+m=1
+spiceprefix=X}
+N 2600 -120 2600 -100 {lab=VSS}
+N 2600 -100 2600 250 {lab=VSS}
+N 2560 -150 2560 -100 {lab=VSS}
+N 2560 -100 2600 -100 {lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2740 -250 0 0 {name=R4[1:10]
+L=17.37
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2740 -280 0 0 {name=lc7 sig_type=std_logic lab=VC,R4_[1:9]}
+C {devices/lab_pin.sym} 2720 -250 0 0 {name=lc8 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2740 -220 0 0 {name=lc9 sig_type=std_logic lab=R4_[1:9],VQ}
+N 3020 -350 3020 70 {lab=BIAS}
+N 3320 -350 3320 -130 {lab=LOAD}
+N 3620 -350 3620 -130 {lab=CGATE}
+C {sky130_fd_pr/nfet3_01v8.sym} 3300 -100 0 0 {name=MFC
+W=40
+L=10
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 3600 -100 0 0 {name=MFA
+W=40
+L=10
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -100 0 0 {name=lc10 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 3580 -100 0 0 {name=lc11 sig_type=std_logic lab=VA}
+N 3320 -70 3320 0 {lab=TAIL}
+N 3320 0 3470 0 {lab=TAIL}
+N 3470 0 3620 0 {lab=TAIL}
+N 3620 -70 3620 0 {lab=TAIL}
+N 3620 0 3770 0 {lab=TAIL}
+N 3470 0 3470 70 {lab=TAIL}
+N 3770 0 3770 70 {lab=TAIL}
+N 3920 -350 3920 -280 {lab=VC}
+C {devices/lab_pin.sym} 3920 -280 0 0 {name=lc12 sig_type=std_logic lab=VC}
+N 4220 -350 4220 70 {lab=SINK}
+C {sky130_fd_pr/nfet3_01v8.sym} 3000 100 0 0 {name=MBN
+W=2
+L=20
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 3020 130 3020 250 {lab=VSS}
+C {devices/lab_pin.sym} 2980 100 0 0 {name=lc13 sig_type=std_logic lab=BIAS}
+C {sky130_fd_pr/nfet3_01v8.sym} 3450 100 0 0 {name=MFT[1:2]
+W=2
+L=20
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 3470 130 3470 250 {lab=VSS}
+C {devices/lab_pin.sym} 3430 100 0 0 {name=lc14 sig_type=std_logic lab=SINK}
+C {sky130_fd_pr/nfet3_01v8.sym} 3750 100 0 0 {name=MFB
+W=2
+L=20
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 3770 130 3770 250 {lab=VSS}
+C {devices/lab_pin.sym} 3730 100 0 0 {name=lc15 sig_type=std_logic lab=BIAS}
+C {sky130_fd_pr/nfet3_01v8.sym} 4200 100 0 0 {name=MN0
+W=2
+L=20
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 4220 130 4220 250 {lab=VSS}
+C {devices/lab_pin.sym} 4180 100 0 0 {name=lc16 sig_type=std_logic lab=SINK}
+C {sky130_fd_pr/nfet3_01v8.sym} 4500 100 0 0 {name=MNA[1:2]
+W=2
+L=20
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 4520 130 4520 250 {lab=VSS}
+C {devices/lab_pin.sym} 4480 100 0 0 {name=lc17 sig_type=std_logic lab=SINK}
+N 4520 70 4520 40 {lab=VA}
+C {devices/lab_pin.sym} 4520 40 0 0 {name=lc18 sig_type=std_logic lab=VA}
+C {sky130_fd_pr/nfet3_01v8.sym} 4800 100 0 0 {name=MNB[1:2]
+W=2
+L=20
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 4820 130 4820 250 {lab=VSS}
+C {devices/lab_pin.sym} 4780 100 0 0 {name=lc19 sig_type=std_logic lab=SINK}
+N 4820 70 4820 40 {lab=VB}
+C {devices/lab_pin.sym} 4820 40 0 0 {name=lc20 sig_type=std_logic lab=VB}
+C {sky130_fd_pr/nfet3_01v8.sym} 5100 100 0 0 {name=MNQ[1:2]
+W=2
+L=20
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 5120 130 5120 250 {lab=VSS}
+C {devices/lab_pin.sym} 5080 100 0 0 {name=lc21 sig_type=std_logic lab=SINK}
+N 5120 70 5120 40 {lab=VQ}
+C {devices/lab_pin.sym} 5120 40 0 0 {name=lc22 sig_type=std_logic lab=VQ}
+N 2200 250 2600 250 {lab=VSS}
+N 2600 250 3020 250 {lab=VSS}
+N 3020 250 3470 250 {lab=VSS}
+N 3470 250 3770 250 {lab=VSS}
+N 3770 250 4220 250 {lab=VSS}
+N 4220 250 4520 250 {lab=VSS}
+N 4520 250 4820 250 {lab=VSS}
+N 4820 250 5120 250 {lab=VSS}
+C {devices/lab_wire.sym} 2600 -350 0 0 {name=lwVQ sig_type=std_logic lab=VQ}
+C {devices/lab_wire.sym} 3020 -350 0 0 {name=lwBIAS sig_type=std_logic lab=BIAS}
+C {devices/lab_wire.sym} 3320 -350 0 0 {name=lwLOAD sig_type=std_logic lab=LOAD}
+C {devices/lab_wire.sym} 3620 -350 0 0 {name=lwCGATE sig_type=std_logic lab=CGATE}
+C {devices/lab_wire.sym} 4220 -350 0 0 {name=lwSINK sig_type=std_logic lab=SINK}
+C {devices/lab_wire.sym} 3770 0 0 0 {name=lwTAIL sig_type=std_logic lab=TAIL}
+
