@@ -1,39 +1,53 @@
 source [file join [file dirname [info script]] draw.tcl]
 start ct_core
 
-# resistor network, three rows of 45 units between end dummies
-# a = R3a, b = R3b, 1 = R1, 2 = R2, d = dummy. The bottom row is the top row
-# turned end for end, and the middle row is mirrored about its central R1 unit
-# with R3a and R3b swapped in the three units either side of it.
+# resistor network, three rows of 53 slots
+# a = R3a, b = R3b, 1 = R1, 2 = R2, 4 = R4, d = dummy. The bottom row is the top
+# row turned end for end. The middle row is built from pairs of slots mirrored
+# about its central R2 unit: R1, R2 and R4 take both slots of a pair, while R3a
+# and R3b take one each, on the sides that bring their sums to zero.
 set pitch 1.89
+set slots 53
+set middle 26
 set rows {
-    56 dba2abb2aba2abb2aba2abba2ba2abba2ba2abba2ba2abd
-    28 db2aba21ab2ba2ba1ba2abb1aab2ab1ab2ab2ba12aba2bd
-    0  dba2ab2abba2ab2abba2ab2abba2aba2bba2aba2bba2abd
+    56 da2bba2abb2aab2baa2bba2abb2aab2baa2bba2abb2aab2baa2bd
+    27 ddb41b2b41a2a41a2a4a1a2a4b2a4b2b1b4b2b14b2b14a2a14add
+    -2 db2aab2baa2bba2abb2aab2baa2bba2abb2aab2baa2bba2abb2ad
 }
-set ring {-2 -14.5 88.94 70.5}
-set track {1 11.4 a 12.1 b 12.8 2 13.5}
+set centre 27
+set ring {-2 -16.5 [expr {($slots - 1) * $pitch + 2}] 70.5}
+set ring [subst $ring]
+set track {1 11.4 a 12.1 b 12.8 2 13.5 4 14.2}
+set kinds {1 2 4 a b}
 
 # centroids must meet on the centre unit
-foreach kind {1 2 a b} {set sum($kind) {0 0}}
+foreach kind $kinds {set sum($kind) {0 0}}
 foreach {y units} $rows {
-    for {set slot 0} {$slot < 47} {incr slot} {
+    if {[string length $units] != $slots} {error "row $y has [string length $units] slots"}
+    for {set slot 0} {$slot < $slots} {incr slot} {
         set kind [string index $units $slot]
         if {$kind eq "d"} continue
         lassign $sum($kind) sx sy
-        set sum($kind) [list [expr {$sx + $slot - 23}] [expr {$sy + $y - 28}]]
+        set sum($kind) [list [expr {$sx + $slot - $middle}] [expr {$sy + $y - $centre}]]
     }
 }
-foreach kind {1 2 a b} {
+foreach kind $kinds {
     if {$sum($kind) ne {0 0}} {error "string $kind is off centre by $sum($kind)"}
 }
 
+# dummies sit at the row ends, tied to the ring on both terminals
+set east [expr {($slots - 1) * $pitch}]
 foreach {y units} $rows {
-    for {set slot 0} {$slot < 47} {incr slot} {
+    for {set slot 0} {$slot < $slots} {incr slot} {
         device r$y.$slot sky130_fd_pr__res_high_po_1p41 [expr {$slot * $pitch}] $y l 17.37 guard 0
     }
-    foreach {slot edge} {0 -2 46 88.94} {
-        foreach side {-1 1} {hwire metal1 [expr {$y + $side * 9.68}] [expr {$slot * $pitch}] $edge 0.5}
+    set first [string first [string trim $units d] $units]
+    set last [expr {$first + [string length [string trim $units d]] - 1}]
+    foreach {from to edge} [list 0 [expr {$first - 1}] [lindex $ring 0] [expr {$last + 1}] [expr {$slots - 1}] [lindex $ring 2]] {
+        foreach side {-1 1} {
+            hwire metal1 [expr {$y + $side * 9.68}] [expr {$from * $pitch}] $edge 0.5
+            hwire metal1 [expr {$y + $side * 9.68}] [expr {$to * $pitch}] $edge 0.5
+        }
     }
 }
 ring psd psc {*}$ring
@@ -50,28 +64,29 @@ proc terminal {x y side string} {
 
 # rows walked, and the x of the start, of each change of row and of the end
 set walks {
-    a {56 28 0} {-3 90 -6 vss}
-    b {56 28 0} {-4 91 -7 vss}
-    2 {56 28 0} {-5 92 -8 vss}
-    1 {28} {-4 104.79}
+    a {56 27 -2} {-3 101.5 -6 vss}
+    b {56 27 -2} {-4 102.5 -7 vss}
+    2 {56 27 -2} {-5 103.5 -8 vss}
+    1 {27} {-4 104.5}
+    4 {27} {-9 105.5}
 }
 foreach {string walk junctions} $walks {
     set levels {}
     foreach y $walk entry [lrange $junctions 0 end-1] exit [lrange $junctions 1 end] {
         set units [dict get $rows $y]
-        set slots {}
-        for {set slot 0} {$slot < 47} {incr slot} {
-            if {[string index $units $slot] eq $string} {lappend slots $slot}
+        set places {}
+        for {set slot 0} {$slot < $slots} {incr slot} {
+            if {[string index $units $slot] eq $string} {lappend places $slot}
         }
-        if {$entry > 0} {set slots [lreverse $slots]}
+        if {$entry > 0} {set places [lreverse $places]}
 
         set side 1
-        set x [expr {[lindex $slots 0] * $pitch}]
+        set x [expr {[lindex $places 0] * $pitch}]
         set level [terminal $x $y $side $string]
         hwire metal2 $level $x $entry
         via via2 $entry $level
         lappend levels $level
-        foreach slot [lrange $slots 1 end] {
+        foreach slot [lrange $places 1 end] {
             set side [expr {-$side}]
             set next [expr {$slot * $pitch}]
             set level [terminal $x $y $side $string]
@@ -86,41 +101,50 @@ foreach {string walk junctions} $walks {
         } else {
             set level [terminal $x $y $side $string]
             hwire metal2 $level $x $exit
+            via via2 $exit $level
             lappend levels $level
         }
     }
     set start($string) [lindex $levels 0]
+    set end($string) [lindex $levels end]
     for {set change 1} {$change < [llength $walk]} {incr change} {
         set x [lindex $junctions $change]
         set from [lindex $levels [expr {2 * $change - 1}]]
         set to [lindex $levels [expr {2 * $change}]]
         vwire metal3 $x $from $to 0.4
-        via via2 $x $from
-        via via2 $x $to
     }
 }
 
-# pnp array, Q1 in the centre, the eight Q2 round it, ringed by dummies.
-# Base and collector rings are local interconnect only, so each cell gets
-# contacts on both and a metal1 frame round its emitter. A dummy's frame is
-# a solid plate that takes its emitter to VSS as well.
-set px 95
+# pnp array of 5 by 7: Q1 in the centre, the eight Q2 round it, the two Q3
+# either side of them, ringed by dummies. Base and collector rings are local
+# interconnect only, so each cell gets contacts on both and a metal1 frame
+# round its emitter. A dummy's frame is a solid plate that takes its emitter
+# to VSS as well, except above and below each Q3 (f), where a plate would
+# make Magic flag the inner corners of the next Q2 frame as wide-metal
+# spacing. Those dummies keep the open frame and tie the emitter on metal2.
+set px 107
 set py 2
 set step 6.44
+set array [join {
+    ddddddd
+    df222fd
+    d32123d
+    df222fd
+    ddddddd
+} ""]
 for {set row 0} {$row < 5} {incr row} {
-    for {set column 0} {$column < 5} {incr column} {
+    for {set column 0} {$column < 7} {incr column} {
         set x [expr {$px + $column * $step}]
         set y [expr {$py + $row * $step}]
-        set reach [expr {max(abs($row - 2), abs($column - 2))}]
-        set name [lindex {q1 q2 qd} $reach]$row$column
+        set kind [string index $array [expr {$row * 7 + $column}]]
         box values ${x}um ${y}um ${x}um ${y}um
-        magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $name
+        magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 q$kind.$row.$column
         foreach offset {0.3775 1.125} {
             foreach edge [list [expr {$x + $offset}] [expr {$x + 6.7 - $offset}]] {
                 rect mcon [expr {$edge - 0.085}] [expr {$y + 1.4}] [expr {$edge + 0.085}] [expr {$y + 5.3}]
             }
         }
-        if {$reach == 2} {
+        if {$kind eq "d"} {
             rect metal1 [expr {$x + 0.13}] [expr {$y + 0.13}] [expr {$x + 6.57}] [expr {$y + 6.57}]
         } else {
             rect metal1 [expr {$x + 0.13}] [expr {$y + 0.13}] [expr {$x + 6.57}] [expr {$y + 1.5}]
@@ -131,61 +155,229 @@ for {set row 0} {$row < 5} {incr row} {
             set cy [expr {$y + 3.35}]
             rect via1 [expr {$cx - 0.4}] [expr {$cy - 0.4}] [expr {$cx + 0.4}] [expr {$cy + 0.4}]
             rect metal2 [expr {$cx - 0.5}] [expr {$cy - 0.5}] [expr {$cx + 0.5}] [expr {$cy + 0.5}]
+            if {$kind eq "f"} {
+                hwire metal2 $cy [expr {$x + 0.8}] $cx 1.0
+                via via1 [expr {$x + 0.8}] $cy
+            }
         }
     }
 }
-set inner [expr {$px + $step + 3.35}]
-set outer [expr {$px + 3 * $step + 3.35}]
-set low [expr {$py + $step + 3.35}]
-set high [expr {$py + 3 * $step + 3.35}]
+proc centre {row column} {
+    global px py step
+    list [expr {$px + $column * $step + 3.35}] [expr {$py + $row * $step + 3.35}]
+}
+lassign [centre 1 2] inner low
+lassign [centre 3 4] outer high
 foreach {x1 y1 x2 y2} [list $inner $low $outer $low  $inner $high $outer $high  $inner $low $inner $high  $outer $low $outer $high] {
     rect metal2 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
 }
-set qx [expr {$px + 2 * $step + 3.35}]
-set qy [expr {$py + 2 * $step + 3.35}]
-rect via2 [expr {$qx - 0.4}] [expr {$qy - 0.4}] [expr {$qx + 0.4}] [expr {$qy + 0.4}]
-rect metal3 [expr {$qx - 0.5}] [expr {$qy - 0.5}] [expr {$qx + 0.5}] [expr {$qy + 0.5}]
+lassign [centre 2 3] qx qy
+lassign [centre 2 1] leftx leftx_y
+lassign [centre 2 5] rightx righty
+foreach x [list $qx $rightx] {
+    rect via2 [expr {$x - 0.4}] [expr {$qy - 0.4}] [expr {$x + 0.4}] [expr {$qy + 0.4}]
+    rect metal3 [expr {$x - 0.5}] [expr {$qy - 0.5}] [expr {$x + 0.5}] [expr {$qy + 0.5}]
+}
 hwire metal1 [expr {$py + 3.35}] [lindex $ring 2] [expr {$px + 1}] 0.5
 
-# mirrors, fingers of M1 (A), M2 (B) and M3 (C) interleaved in four rows with
-# a dummy at each end. The two M3 fingers of a row are 9.92 and 9.93 um wide
-# to stay on the 5 nm grid and still add up to 79.4 um.
-set rows {81 ABCCBA 94 CBAABC 107 ABCCBA 120 CBAABC}
-set drain {A VA B VB C VOUT}
-set lanes {VDD 3 VA 1 VB -1 VOUT -3}
-set fingers {5 26 47 68 89 110 131 152}
+# VE from the end of R1 onto the Q2 ring, and VQ from the end of R4 to both
+# Q3, the second one by way of a run under the array
+set veline 104.5
+set vqline 105.5
+set under -14
+set veheight [expr {$py + 2 * $step}]
+vwire metal3 $veline $veheight $end(1) 0.4
+via via2 $veline $veheight
+hwire metal2 $veheight $veline $inner 0.5
+hwire metal2 $qy $vqline $leftx 0.5
+via via2 $vqline $qy
+vwire metal3 $rightx $under $qy 0.4
+via via2 $rightx $qy
+
+# mirrors, fingers of M1 (A), M2 (B), M3 (C) and MQ (Q) interleaved in four
+# rows, with a dummy at each end and in the centre slot of the outer rows. MQ
+# is two fingers of 10.78 um in the centre of the block.
+set rows {81 ABCdCBA 94 CBAQABC 107 ABCQCBA 120 CBAdABC}
+set drain {A VA B VB C VOUT Q VQ}
+set lanes {VDD 3 VA 1 VB -1 VOUT -3 VQ -4.3}
+set width {A 10 B 10 C 9.95 Q 10.78}
+set fingers {5 26 47 68 89 110 131 152 173}
+set edge {-7 185}
+set gatex 186
+
+proc dummy {name x y {width 10}} {
+    device $name sky130_fd_pr__pfet_01v8 $x $y w $width l 20 nf 1 guard 0 topc 1 botc 1
+    rect metal1 [expr {$x - 10.26}] [expr {$y + $width / 2 - 0.3}] [expr {$x + 10.26}] [expr {$y + $width / 2 + 0.435}]
+    foreach side {-1 1} {via via1 [expr {$x + $side * 10.145}] [expr {$y + 3}] v h}
+}
+
 foreach {y order} $rows {
-    set narrow 9.92
-    foreach net {VA VB VOUT} {hwire metal2 [expr {$y + [dict get $lanes $net]}] -5.2 162.3}
-    hwire metal2 [expr {$y + 3}] -7 163.5
-    hwire metal2 [expr {$y + 5.32}] [lindex $fingers 1] 166
-    foreach side {-7 163.5} {via via1 $side [expr {$y + 3}]}
-    foreach position {1 2 3 4 5 6} device [split $order ""] {
+    foreach net {VA VB VOUT} {hwire metal2 [expr {$y + [dict get $lanes $net]}] -5.2 [expr {$gatex - 3}]}
+    hwire metal2 [expr {$y + 3}] {*}$edge
+    hwire metal2 [expr {$y + 5.32}] [lindex $fingers 1] $gatex
+    foreach side $edge {via via1 $side [expr {$y + 3}]}
+    foreach position {1 2 3 4 5 6 7} device [split $order ""] {
         set x [lindex $fingers $position]
-        set width 10
-        if {$device eq "C"} {
-            set width $narrow
-            set narrow 9.93
+        if {$device eq "d"} {
+            dummy m$y.$position $x $y
+            continue
         }
-        device m$y.$position sky130_fd_pr__pfet_01v8 $x $y w $width l 20 nf 1 guard 0 topc 1 botc 1
+        set w [dict get $width $device]
+        device m$y.$position sky130_fd_pr__pfet_01v8 $x $y w $w l 20 nf 1 guard 0 topc 1 botc 1
         # drains face the row centre
-        set facing [expr {$position <= 3 ? 1 : -1}]
+        set facing [expr {$position <= 4 ? 1 : -1}]
         via via1 [expr {$x + $facing * 10.145}] [expr {$y + [dict get $lanes [dict get $drain $device]]}] v h
         via via1 [expr {$x - $facing * 10.145}] [expr {$y + 3}] v h
-        via via1 $x [expr {$y + $width / 2.0 + 0.32}]
+        set top [expr {$y + $w / 2.0 + 0.32}]
+        via via1 $x $top
+        if {$top > $y + 5.4} {rect metal2 [expr {$x - 0.22}] [expr {$y + 5.32}] [expr {$x + 0.22}] $top}
     }
-    foreach position {0 7} {
-        set x [lindex $fingers $position]
-        device m$y.$position sky130_fd_pr__pfet_01v8 $x $y w 10 l 20 nf 1 guard 0 topc 1 botc 1
-        rect metal1 [expr {$x - 10.26}] [expr {$y + 4.7}] [expr {$x + 10.26}] [expr {$y + 5.435}]
-        foreach side {-1 1} {via via1 [expr {$x + $side * 10.145}] [expr {$y + 3}] v h}
+    foreach position {0 8} {dummy m$y.$position [lindex $fingers $position] $y}
+}
+foreach y {94 107} {
+    hwire metal2 [expr {$y - 4.3}] [expr {[lindex $fingers 4] + 10.145}] $vqline
+    via via2 $vqline [expr {$y - 4.3}]
+}
+
+# forcing amplifier loads and copies: MC (C) and MD (D) on CGATE from their
+# bottom contacts, the loads MFL (L) and MFO (O) on LOAD from their top ones,
+# and MBP, a 2 um finger on PGATE, at the east end
+set ota 133
+set unets {VQ 178 VA 179 VB 180 SINK 181 BIAS 182 TAIL 183}
+set oorder {d d C L D O C d}
+set odrain {C VC L LOAD D SINK O CGATE}
+set olanes {VDD 3 VC 1.8 LOAD 0.6 CGATE -0.6 SINK -1.8}
+set column {VC 143 LOAD 144 CGATE 145}
+hwire metal2 [expr {$ota + 3}] {*}$edge
+foreach side $edge {via via1 $side [expr {$ota + 3}]}
+foreach position {0 1 2 3 4 5 6 7} device $oorder {
+    set x [lindex $fingers $position]
+    if {$device eq "d"} {
+        dummy m$ota.$position $x $ota
+        continue
+    }
+    device m$ota.$position sky130_fd_pr__pfet_01v8 $x $ota w 10 l 20 nf 1 guard 0 topc 1 botc 1
+    set facing [expr {$position <= 4 ? 1 : -1}]
+    via via1 [expr {$x + $facing * 10.145}] [expr {$ota + [dict get $olanes [dict get $odrain $device]]}] v h
+    via via1 [expr {$x - $facing * 10.145}] [expr {$ota + 3}] v h
+    if {$device in {L O}} {
+        via via1 $x [expr {$ota + 5.32}]
+    } else {
+        via via1 $x [expr {$ota - 5.32}]
     }
 }
-ring nsd nsc -7 74 163.5 127
-foreach y {87.5 100.5 113.5} {strap nsd nsc -7 $y 163.5 $y}
-rect nwell -8 73 164.5 128
+hwire metal2 [expr {$ota + 5.32}] [lindex $fingers 3] [dict get $column LOAD]
+hwire metal2 [expr {$ota - 5.32}] [lindex $fingers 2] [dict get $column CGATE]
+hwire metal2 [expr {$ota + 1.8}] -9 [dict get $column VC]
+hwire metal2 [expr {$ota + 0.6}] [expr {[lindex $fingers 3] + 10.145}] [dict get $column LOAD]
+hwire metal2 [expr {$ota - 0.6}] [expr {[lindex $fingers 5] - 10.145}] [dict get $column CGATE]
+foreach {net y} [list VC [expr {$ota + 1.8}] LOAD [expr {$ota + 0.6}] LOAD [expr {$ota + 5.32}] \
+        CGATE [expr {$ota - 0.6}] CGATE [expr {$ota - 5.32}]] {
+    via via2 [dict get $column $net] $y
+}
+via via2 -9 [expr {$ota + 1.8}]
 
-# verticals from the mirrors down to the strings and to Q1
+# MBP is too narrow to reach the lanes, so its source goes out to the ring on
+# metal2 and its drain to the BIAS column at its own height
+set x [lindex $fingers 8]
+device mbp sky130_fd_pr__pfet_01v8 $x $ota w 2 l 20 nf 1 guard 0 topc 1 botc 0
+via via1 [expr {$x + 10.145}] $ota v h
+hwire metal2 $ota [expr {$x + 10.145}] [lindex $edge 1]
+via via1 [lindex $edge 1] $ota v h
+via via1 [expr {$x - 10.145}] $ota v h
+hwire metal2 $ota [expr {$x - 10.145}] [dict get $unets BIAS]
+via via2 [dict get $unets BIAS] $ota
+via via1 $x [expr {$ota + 1.32}]
+hwire metal2 [expr {$ota + 1.32}] $x $gatex
+via via2 $gatex [expr {$ota + 1.32}]
+
+ring nsd nsc [lindex $edge 0] 74 [lindex $edge 1] 140
+foreach y {87.5 100.5 113.5 126.5} {strap nsd nsc [lindex $edge 0] $y [lindex $edge 1] $y}
+rect nwell -8 73 [expr {[lindex $edge 1] + 1}] 141
+
+# copies and tail units, nfet 2/20 in one column: drains east on metal2 to
+# their lanes, gates from the top contact, sources on a VSS bar to the west
+set ux 166
+set uy -10
+set upitch 3.6
+set units {
+    d {} {}
+    MNQ VQ SINK
+    MNA VA SINK
+    MNB VB SINK
+    MFT TAIL SINK
+    MN0 SINK SINK
+    MFT TAIL SINK
+    MNB VB SINK
+    MNA VA SINK
+    MNQ VQ SINK
+    MBN BIAS BIAS
+    MFB TAIL BIAS
+    d {} {}
+}
+set index 0
+foreach {name dnet gnet} $units {
+    set y [expr {$uy + $index * $upitch}]
+    device u$index sky130_fd_pr__nfet_01v8 $ux $y w 2 l 20 nf 1 guard 0 topc 1 botc 1
+    hwire metal1 $y [expr {$ux - 12}] [expr {$ux - 10.145}] 0.29
+    if {$name eq "d"} {
+        rect metal1 [expr {$ux - 10.26}] [expr {$y + 0.7}] [expr {$ux + 10.26}] [expr {$y + 1.435}]
+    } else {
+        via via1 [expr {$ux + 10.145}] $y v h
+        hwire metal2 $y [expr {$ux + 10.145}] [dict get $unets $dnet]
+        via via2 [dict get $unets $dnet] $y
+        via via1 $ux [expr {$y + 1.32}]
+        hwire metal2 [expr {$y + 1.32}] $ux [dict get $unets $gnet]
+        via via2 [dict get $unets $gnet] [expr {$y + 1.32}]
+    }
+    incr index
+}
+set utop [expr {$uy + ($index - 1) * $upitch}]
+set uring [list [expr {$ux - 12}] [expr {$uy - 3}] [expr {$ux + 12}] [expr {$utop + 3}]]
+ring psd psc {*}$uring
+hwire metal1 [expr {$py + 3.35}] [expr {$px + 7 * $step}] [lindex $uring 0] 0.5
+
+# forcing pair, MFC (A) and MFA (B) as ABBA over BAAB in 10 um fingers, the
+# tail on the shared strips and dummies at the ends
+set cx 142
+set cy 44
+set fpitch 10.29
+set prows [list $cy {LOAD TAIL CGATE TAIL LOAD} {VC VA VA VC} \
+               [expr {$cy + 14}] {CGATE TAIL LOAD TAIL CGATE} {VA VC VC VA}]
+set ptrack {LOAD 3 TAIL 0 CGATE -3 VC 6.3 VA 7.1}
+set pcolumn [list VA $qx VC [dict get $column VC] LOAD [dict get $column LOAD] \
+                 CGATE [dict get $column CGATE] TAIL [dict get $unets TAIL]]
+set index 0
+foreach {y strips gates} $prows {
+    device pair$index sky130_fd_pr__nfet_01v8 $cx $y w 10 l 10 nf 4 guard 0 topc 1 botc 1
+    foreach net {LOAD TAIL CGATE VC VA} {
+        set x [dict get $pcolumn $net]
+        hwire metal2 [expr {$y + [dict get $ptrack $net]}] [expr {min($x, $cx - 2 * $fpitch)}] [expr {max($x, $cx + 2 * $fpitch)}]
+        via via2 $x [expr {$y + [dict get $ptrack $net]}]
+    }
+    for {set strip 0} {$strip < 5} {incr strip} {
+        set net [lindex $strips $strip]
+        via via1 [expr {$cx + ($strip - 2) * $fpitch}] [expr {$y + [dict get $ptrack $net]}] v h
+    }
+    for {set finger 0} {$finger < 4} {incr finger} {
+        set x [expr {$cx + ($finger - 1.5) * $fpitch}]
+        set top [expr {$y + [dict get $ptrack [lindex $gates $finger]]}]
+        vwire metal1 $x [expr {$y + 5.32}] $top
+        via via1 $x $top v h
+    }
+    foreach side {-1 1} {
+        set x [expr {$cx + $side * (2 * $fpitch + 5.745)}]
+        device dummy$index$side sky130_fd_pr__nfet_01v8 $x $y w 10 l 10 nf 1 guard 0 topc 1 botc 1
+        rect metal1 [expr {$x - 5.26}] [expr {$y + 4.7}] [expr {$x + 5.26}] [expr {$y + 5.435}]
+        hwire metal1 $y [expr {$x + $side * 5.145}] [expr {$cx + $side * 33.5}]
+    }
+    incr index
+}
+set pring [list [expr {$cx - 33.5}] [expr {$cy - 6.5}] [expr {$cx + 33.5}] [expr {$cy + 22.5}]]
+ring psd psc {*}$pring
+vwire metal1 $ux [lindex $uring 3] [lindex $pring 1] 0.5
+
+# verticals from the mirrors down to the strings, the array and the units
 foreach {net x} {VA -3 VB -4 VOUT -5} string {a b 2} {
     set levels [list $start($string)]
     foreach {y order} $rows {lappend levels [expr {$y + [dict get $lanes $net]}]}
@@ -193,14 +385,30 @@ foreach {net x} {VA -3 VB -4 VOUT -5} string {a b 2} {
     vwire metal3 $x [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels] 0.4
     foreach level $levels {via via2 $x $level}
 }
-vwire metal3 $qx $qy 82 0.4
-via via2 $qx 82
-vwire metal3 166 86.32 125.32 0.4
-foreach {y order} $rows {via via2 166 [expr {$y + 5.32}]}
+vwire metal3 -9 $start(4) [expr {$ota + 1.8}] 0.4
+via via2 -9 $start(4)
+vwire metal3 $qx $qy [expr {[lindex $rows 0] + 1}] 0.4
+via via2 $qx [expr {[lindex $rows 0] + 1}]
+vwire metal3 $vqline $under [expr {[lindex $rows 4] - 4.3}] 0.4
+hwire metal3 $under $vqline [dict get $unets VQ] 0.4
+via via2 $vqline $end(4)
+foreach {net top} [list VC [expr {$ota + 1.8}] LOAD [expr {$ota + 5.32}] CGATE [expr {$ota - 0.6}]] {
+    vwire metal3 [dict get $column $net] [expr {$cy + [dict get $ptrack $net]}] $top 0.4
+}
+set y0 [expr {$uy - 1}]
+foreach {net x} $unets {
+    set top [dict get [list VQ $uy VA [expr {[lindex $rows 0] + 1}] VB [expr {[lindex $rows 0] - 1}] \
+        SINK [expr {$ota - 1.8}] BIAS $ota TAIL [expr {$cy + 14}]] $net]
+    vwire metal3 $x [expr {$net eq "VQ" ? $under : $y0}] [expr {max($top, $utop + 1.32)}] 0.4
+    if {$net ni {VQ TAIL}} {via via2 $x $top}
+}
+hwire metal2 [expr {$ota - 1.8}] [expr {[lindex $fingers 4] + 10.145}] [dict get $unets SINK]
+vwire metal3 $gatex 86.32 [expr {$ota + 1.32}] 0.4
+foreach {y order} $rows {via via2 $gatex [expr {$y + 5.32}]}
 
-pin VDD metal1 78 127 1 power
-pin VSS metal1 43 -14.5 2 ground
-pin PGATE metal3 166 100 3
+pin VDD metal1 78 140 1 power
+pin VSS metal1 43 [lindex $ring 1] 2 ground
+pin PGATE metal3 $gatex 100 3
 pin VA metal3 -3 72 4
 pin VB metal3 -4 72 5
 pin VOUT metal3 -5 72 6

@@ -6,8 +6,8 @@ S {}
 E {}
 T {mirrors} 260 -560 0 0 0.25 0.25 {}
 T {every resistor is a string of one 1.41/17.37 um unit, so that head and body track} 420 100 0 0 0.25 0.25 {}
-T {80/20 for 0.1 percent per pair,
-L at the model's 20 um limit} 430 -405 0 0 0.2 0.2 {}
+T {eight 10/20 fingers, 80/20 for 0.1 percent
+per pair, L at the model's 20 um limit} 430 -405 0 0 0.2 0.2 {}
 T {unit emitter, 1.6 uA at 27 C} 320 -112 0 0 0.2 0.2 {}
 T {49 units, the CTAT
 share of the sum} 575 20 0 0 0.2 0.2 {}
@@ -17,21 +17,22 @@ the correction adds the rest of the PTAT} 975 -115 0 0 0.2 0.2 {}
 T {eight units, each
 its own mismatch draw} 982 60 0 0 0.2 0.2 {}
 T {R3b, matched to R3a} 1295 -100 0 0 0.2 0.2 {}
-T {0.3 percent narrower than M1
+T {eight 9.95 um fingers, 0.5 percent
+narrower than M1
 to centre Vref at 0.800 V} 1630 -405 0 0 0.2 0.2 {}
 T {35 units, 0.800 V
 from 5.4 uA} 1675 -50 0 0 0.2 0.2 {}
-T {ring dummies of the
-3x3 pnp centroid} 1982 60 0 0 0.2 0.2 {}
+T {dummies of the pnp array,
+five rows of seven} 1982 60 0 0 0.2 0.2 {}
 T {end dummies of the
 resistor rows} 2215 60 0 0 0.2 0.2 {}
 T {second-order correction, (VA - VQ)/R4 sunk from VA and VB} 2560 -620 0 0 0.25 0.25 {}
-T {flat copy of the mirror current,
-its width sets the PTAT share} 2420 -470 0 0 0.2 0.2 {}
+T {flat copy of the mirror current in two
+fingers; their width sets the PTAT share} 2420 -470 0 0 0.2 0.2 {}
 T {two units either side of Q1,
 at under half its density} 2370 -80 0 0 0.2 0.2 {}
-T {10 units, near R3/(XTI - 1)
-for the kit's XTI of 5} 2770 -180 0 0 0.2 0.2 {}
+T {10 units, set in simulation near
+R3/(XTI - 1) for the kit's XTI of 5} 2770 -180 0 0 0.2 0.2 {}
 T {keeps the amplifier
 biased while the
 correction is off} 2990 -480 0 0 0.2 0.2 {}
@@ -102,8 +103,8 @@ C {devices/ipin.sym} 40 -450 0 0 {name=p3 lab=PGATE sim_pinnumber=3}
 C {devices/opin.sym} 640 -280 0 0 {name=p4 lab=VA sim_pinnumber=4}
 C {devices/opin.sym} 1240 -280 0 0 {name=p5 lab=VB sim_pinnumber=5}
 C {devices/opin.sym} 1800 -280 0 0 {name=p6 lab=VOUT sim_pinnumber=6}
-C {sky130_fd_pr/pfet3_01v8.sym} 280 -380 0 0 {name=M1
-W=80
+C {sky130_fd_pr/pfet3_01v8.sym} 280 -380 0 0 {name=M1[1:8]
+W=10
 L=20
 nf=1
 mult=1
@@ -116,8 +117,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 880 -380 0 0 {name=M2
-W=80
+C {sky130_fd_pr/pfet3_01v8.sym} 880 -380 0 0 {name=M2[1:8]
+W=10
 L=20
 nf=1
 mult=1
@@ -130,8 +131,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 1480 -380 0 0 {name=M3
-W=79.76
+C {sky130_fd_pr/pfet3_01v8.sym} 1480 -380 0 0 {name=M3[1:8]
+W=9.95
 L=20
 nf=1
 mult=1
@@ -185,11 +186,11 @@ mult=1}
 C {devices/lab_pin.sym} 1660 -130 0 0 {name=l16 sig_type=std_logic lab=VOUT,R2_[1:34]}
 C {devices/lab_pin.sym} 1640 -100 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1660 -70 0 0 {name=l18 sig_type=std_logic lab=R2_[1:34],VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1940 20 0 0 {name=QD[0:15]
+C {sky130_fd_pr/pnp_05v5.sym} 1940 20 0 0 {name=QD[0:23]
 model=pnp_05v5_W3p40L3p40
 m=1
 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2200 20 0 0 {name=RD[1:2]
+C {sky130_fd_pr/res_high_po_1p41.sym} 2200 20 0 0 {name=RD[1:8]
 L=17.37
 model=res_high_po_1p41
 spiceprefix=X
@@ -200,8 +201,8 @@ N 3020 -500 3320 -500 {lab=VDD}
 N 3320 -500 3620 -500 {lab=VDD}
 N 3620 -500 3920 -500 {lab=VDD}
 N 3920 -500 4220 -500 {lab=VDD}
-C {sky130_fd_pr/pfet3_01v8.sym} 2580 -380 0 0 {name=MQ
-W=21.44
+C {sky130_fd_pr/pfet3_01v8.sym} 2580 -380 0 0 {name=MQ[1:2]
+W=10.78
 L=20
 nf=1
 mult=1
@@ -217,7 +218,7 @@ spiceprefix=X}
 N 2600 -500 2600 -410 {lab=VDD}
 C {devices/lab_pin.sym} 2560 -380 0 0 {name=lc1 sig_type=std_logic lab=PGATE}
 C {sky130_fd_pr/pfet3_01v8.sym} 3000 -380 0 0 {name=MBP
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -233,7 +234,7 @@ spiceprefix=X}
 N 3020 -500 3020 -410 {lab=VDD}
 C {devices/lab_pin.sym} 2980 -380 0 0 {name=lc2 sig_type=std_logic lab=PGATE}
 C {sky130_fd_pr/pfet3_01v8.sym} 3300 -380 0 0 {name=MFL
-W=16
+W=10
 L=20
 nf=1
 mult=1
@@ -249,7 +250,7 @@ spiceprefix=X}
 N 3320 -500 3320 -410 {lab=VDD}
 C {devices/lab_pin.sym} 3280 -380 0 0 {name=lc3 sig_type=std_logic lab=LOAD}
 C {sky130_fd_pr/pfet3_01v8.sym} 3600 -380 0 0 {name=MFO
-W=16
+W=10
 L=20
 nf=1
 mult=1
@@ -265,7 +266,7 @@ spiceprefix=X}
 N 3620 -500 3620 -410 {lab=VDD}
 C {devices/lab_pin.sym} 3580 -380 0 0 {name=lc4 sig_type=std_logic lab=LOAD}
 C {sky130_fd_pr/pfet3_01v8.sym} 3900 -380 0 0 {name=MC[1:2]
-W=16
+W=10
 L=20
 nf=1
 mult=1
@@ -281,7 +282,7 @@ spiceprefix=X}
 N 3920 -500 3920 -410 {lab=VDD}
 C {devices/lab_pin.sym} 3880 -380 0 0 {name=lc5 sig_type=std_logic lab=CGATE}
 C {sky130_fd_pr/pfet3_01v8.sym} 4200 -380 0 0 {name=MD
-W=16
+W=10
 L=20
 nf=1
 mult=1

@@ -20,8 +20,8 @@ T {in series, about 0.3 uA} 30 -455 0 0 0.2 0.2 {}
 T {one IBIAS unit, overpowers
 the pull-up once the bias runs} 30 525 0 0 0.2 0.2 {}
 T {estimated wiring} 170 640 0 0 0.2 0.2 {}
-T {half of MP1, 0.5 uA} 480 -455 0 0 0.2 0.2 {}
-T {sits 42 mV below VA
+T {0.3 of MP1, 0.3 uA} 480 -455 0 0 0.2 0.2 {}
+T {sits 43 mV below VA
 of a running core} 480 340 0 0 0.2 0.2 {}
 T {estimated wiring} 570 640 0 0 0.2 0.2 {}
 T {mirror load} 740 -440 0 0 0.2 0.2 {}
@@ -276,7 +276,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 570 1 0 {name=l9 sig_type=std_logic lab=KICK}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -480 0 0 {name=MR
-W=2
+W=1.2
 L=4
 nf=1
 mult=1
