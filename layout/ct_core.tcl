@@ -196,19 +196,20 @@ via via2 $rightx $qy
 
 # mirrors, fingers of M1 (A), M2 (B), M3 (C) and MQ (Q) interleaved in four
 # rows, with a dummy at each end and in the centre slot of the outer rows. MQ
-# is two fingers of 10.78 um in the centre of the block.
-set rows {81 ABCdCBA 94 CBAQABC 107 ABCQCBA 120 CBAdABC}
+# is two fingers of 10.66 um in the centre of the block.
+set rows {85 ABCdCBA 98 CBAQABC 111 ABCQCBA 124 CBAdABC}
 set drain {A VA B VB C VOUT Q VQ}
 set lanes {VDD 3 VA 1 VB -1 VOUT -3 VQ -4.3}
-set width {A 10 B 10 C 9.95 Q 10.78}
+set width {A 10 B 10 C 9.935 Q 10.66}
 set fingers {5 26 47 68 89 110 131 152 173}
 set edge {-7 185}
 set gatex 186
 
-proc dummy {name x y {width 10}} {
-    device $name sky130_fd_pr__pfet_01v8 $x $y w $width l 20 nf 1 guard 0 topc 1 botc 1
-    rect metal1 [expr {$x - 10.26}] [expr {$y + $width / 2 - 0.3}] [expr {$x + 10.26}] [expr {$y + $width / 2 + 0.435}]
-    foreach side {-1 1} {via via1 [expr {$x + $side * 10.145}] [expr {$y + 3}] v h}
+proc dummy {name x y {length 20}} {
+    device $name sky130_fd_pr__pfet_01v8 $x $y w 10 l $length nf 1 guard 0 topc 1 botc 1
+    set reach [expr {$length / 2.0 + 0.145}]
+    rect metal1 [expr {$x - $reach - 0.115}] [expr {$y + 4.7}] [expr {$x + $reach + 0.115}] [expr {$y + 5.435}]
+    foreach side {-1 1} {via via1 [expr {$x + $side * $reach}] [expr {$y + 3}] v h}
 }
 
 foreach {y order} $rows {
@@ -234,113 +235,147 @@ foreach {y order} $rows {
     }
     foreach position {0 8} {dummy m$y.$position [lindex $fingers $position] $y}
 }
-foreach y {94 107} {
+foreach y {98 111} {
     hwire metal2 [expr {$y - 4.3}] [expr {[lindex $fingers 4] + 10.145}] $vqline
     via via2 $vqline [expr {$y - 4.3}]
 }
 
-# forcing amplifier loads and copies: MC (C) and MD (D) on CGATE from their
-# bottom contacts, the loads MFL (L) and MFO (O) on LOAD from their top ones,
-# and MBP, a 2 um finger on PGATE, at the east end
-set ota 133
-set unets {VQ 178 VA 179 VB 180 SINK 181 BIAS 182 TAIL 183}
-set oorder {d d C L D O C d}
+# forcing amplifier loads and copies in 10/10 fingers: MC (C) and MD (D) on
+# CGATE from their bottom contacts, the loads MFL (L) and MFO (O) on LOAD from
+# their top ones. MBP and MSP, on PGATE, sit at the east end.
+set ota 137
+set ostep 11
+set oorder {d C D L O D C d}
 set odrain {C VC L LOAD D SINK O CGATE}
 set olanes {VDD 3 VC 1.8 LOAD 0.6 CGATE -0.6 SINK -1.8}
 set column {VC 143 LOAD 144 CGATE 145}
+set unets {VQ 178 VA 179 VB 180 SINK 181 TAIL 183 BIAS 160 START 162.855}
 hwire metal2 [expr {$ota + 3}] {*}$edge
 foreach side $edge {via via1 $side [expr {$ota + 3}]}
-foreach position {0 1 2 3 4 5 6 7} device $oorder {
-    set x [lindex $fingers $position]
+set index 0
+foreach device $oorder {
+    set x [expr {$index * $ostep}]
     if {$device eq "d"} {
-        dummy m$ota.$position $x $ota
+        dummy m$ota.$index $x $ota 10
+        incr index
         continue
     }
-    device m$ota.$position sky130_fd_pr__pfet_01v8 $x $ota w 10 l 20 nf 1 guard 0 topc 1 botc 1
-    set facing [expr {$position <= 4 ? 1 : -1}]
-    via via1 [expr {$x + $facing * 10.145}] [expr {$ota + [dict get $olanes [dict get $odrain $device]]}] v h
-    via via1 [expr {$x - $facing * 10.145}] [expr {$ota + 3}] v h
+    device m$ota.$index sky130_fd_pr__pfet_01v8 $x $ota w 10 l 10 nf 1 guard 0 topc 1 botc 1
+    set facing [expr {$index <= 3 ? 1 : -1}]
+    via via1 [expr {$x + $facing * 5.145}] [expr {$ota + [dict get $olanes [dict get $odrain $device]]}] v h
+    via via1 [expr {$x - $facing * 5.145}] [expr {$ota + 3}] v h
     if {$device in {L O}} {
         via via1 $x [expr {$ota + 5.32}]
     } else {
         via via1 $x [expr {$ota - 5.32}]
     }
+    set at($device.$index) $x
+    incr index
 }
-hwire metal2 [expr {$ota + 5.32}] [lindex $fingers 3] [dict get $column LOAD]
-hwire metal2 [expr {$ota - 5.32}] [lindex $fingers 2] [dict get $column CGATE]
+hwire metal2 [expr {$ota + 5.32}] [expr {3 * $ostep}] [dict get $column LOAD]
+hwire metal2 [expr {$ota - 5.32}] $ostep [dict get $column CGATE]
 hwire metal2 [expr {$ota + 1.8}] -9 [dict get $column VC]
-hwire metal2 [expr {$ota + 0.6}] [expr {[lindex $fingers 3] + 10.145}] [dict get $column LOAD]
-hwire metal2 [expr {$ota - 0.6}] [expr {[lindex $fingers 5] - 10.145}] [dict get $column CGATE]
+hwire metal2 [expr {$ota + 0.6}] [expr {3 * $ostep + 5.145}] [dict get $column LOAD]
+hwire metal2 [expr {$ota - 0.6}] [expr {4 * $ostep - 5.145}] [dict get $column CGATE]
+hwire metal2 [expr {$ota - 1.8}] [expr {2 * $ostep + 5.145}] [dict get $unets SINK]
 foreach {net y} [list VC [expr {$ota + 1.8}] LOAD [expr {$ota + 0.6}] LOAD [expr {$ota + 5.32}] \
         CGATE [expr {$ota - 0.6}] CGATE [expr {$ota - 5.32}]] {
     via via2 [dict get $column $net] $y
 }
 via via2 -9 [expr {$ota + 1.8}]
+via via2 [dict get $unets SINK] [expr {$ota - 1.8}]
 
-# MBP is too narrow to reach the lanes, so its source goes out to the ring on
-# metal2 and its drain to the BIAS column at its own height
+# MBP, 5 um wide, reaches the VDD lane through its source strip and takes
+# BIAS down a column of its own. MSP, 1 um wide, feeds the ring on metal2.
+set x [lindex $fingers 7]
+device mbp sky130_fd_pr__pfet_01v8 $x $ota w 5 l 20 nf 1 guard 0 topc 0 botc 1
+vwire metal1 [expr {$x - 10.145}] [expr {$ota + 2.5}] [expr {$ota + 3.2}] 0.23
+via via1 [expr {$x - 10.145}] [expr {$ota + 3}] v h
+via via1 [expr {$x + 10.145}] [expr {$ota + 1.5}] v h
+hwire metal2 [expr {$ota + 1.5}] [expr {$x + 10.145}] [dict get $unets BIAS]
+via via2 [dict get $unets BIAS] [expr {$ota + 1.5}]
+via via1 $x [expr {$ota - 2.64}]
+hwire metal2 [expr {$ota - 2.64}] $x $gatex
+via via2 $gatex [expr {$ota - 2.64}]
+
 set x [lindex $fingers 8]
-device mbp sky130_fd_pr__pfet_01v8 $x $ota w 2 l 20 nf 1 guard 0 topc 1 botc 0
-via via1 [expr {$x + 10.145}] $ota v h
-hwire metal2 $ota [expr {$x + 10.145}] [lindex $edge 1]
-via via1 [lindex $edge 1] $ota v h
-via via1 [expr {$x - 10.145}] $ota v h
-hwire metal2 $ota [expr {$x - 10.145}] [dict get $unets BIAS]
-via via2 [dict get $unets BIAS] $ota
-via via1 $x [expr {$ota + 1.32}]
-hwire metal2 [expr {$ota + 1.32}] $x $gatex
-via via2 $gatex [expr {$ota + 1.32}]
+set startx [dict get $unets START]
+device msp sky130_fd_pr__pfet_01v8 $x $ota w 1 l 20 nf 1 guard 0 topc 1 botc 0
+via via1 [expr {$x + 10.145}] [expr {$ota - 0.18}] v h
+hwire metal2 [expr {$ota - 0.18}] [expr {$x + 10.145}] [lindex $edge 1]
+via via1 [lindex $edge 1] [expr {$ota - 0.18}] v h
+via via1 $startx [expr {$ota - 0.18}] v h
+vwire metal2 $startx [expr {$ota - 0.18}] [expr {$ota + 0.9}]
+via via2 $startx [expr {$ota + 0.9}]
+via via1 $x [expr {$ota + 0.64}]
+hwire metal2 [expr {$ota + 0.64}] $x $gatex
+via via2 $gatex [expr {$ota + 0.64}]
 
-ring nsd nsc [lindex $edge 0] 74 [lindex $edge 1] 140
-foreach y {87.5 100.5 113.5 126.5} {strap nsd nsc [lindex $edge 0] $y [lindex $edge 1] $y}
-rect nwell -8 73 [expr {[lindex $edge 1] + 1}] 141
+ring nsd nsc [lindex $edge 0] 78 [lindex $edge 1] 144
+foreach y {91.5 104.5 117.5 130.5} {strap nsd nsc [lindex $edge 0] $y [lindex $edge 1] $y}
+rect nwell -8 77 [expr {[lindex $edge 1] + 1}] 145
 
-# copies and tail units, nfet 2/20 in one column: drains east on metal2 to
-# their lanes, gates from the top contact, sources on a VSS bar to the west
+# copies, tail and start-up devices in one column: drains on metal2 to
+# their lanes, gates from the top contact, sources to the ring on the west
 set ux 166
-set uy -10
-set upitch 3.6
+set uy -11
+set upitch 3.4
 set units {
-    d {} {}
-    MNQ VQ SINK
-    MNA VA SINK
-    MNB VB SINK
-    MFT TAIL SINK
-    MN0 SINK SINK
-    MFT TAIL SINK
-    MNB VB SINK
-    MNA VA SINK
-    MNQ VQ SINK
-    MBN BIAS BIAS
-    MFB TAIL BIAS
-    d {} {}
+    d {} {} 2
+    MNQ VQ SINK 2
+    MNA VA SINK 2
+    MNB VB SINK 2
+    MFT TAIL SINK 2
+    MN0 SINK SINK 2
+    MN0 SINK SINK 2
+    MFT TAIL SINK 2
+    MNB VB SINK 2
+    MNA VA SINK 2
+    MNQ VQ SINK 2
+    MBN BIAS BIAS 2
+    MFB TAIL BIAS 2
+    MFS TAIL START 0.55
 }
 set index 0
-foreach {name dnet gnet} $units {
+foreach {name dnet gnet w} $units {
     set y [expr {$uy + $index * $upitch}]
-    device u$index sky130_fd_pr__nfet_01v8 $ux $y w 2 l 20 nf 1 guard 0 topc 1 botc 1
+    device u$index sky130_fd_pr__nfet_01v8 $ux $y w $w l 20 nf 1 guard 0 topc 1 botc 1
     hwire metal1 $y [expr {$ux - 12}] [expr {$ux - 10.145}] 0.29
     if {$name eq "d"} {
-        rect metal1 [expr {$ux - 10.26}] [expr {$y + 0.7}] [expr {$ux + 10.26}] [expr {$y + 1.435}]
+        rect metal1 [expr {$ux - 10.26}] [expr {$y + $w / 2.0 - 0.3}] [expr {$ux + 10.26}] [expr {$y + $w / 2.0 + 0.435}]
     } else {
         via via1 [expr {$ux + 10.145}] $y v h
         hwire metal2 $y [expr {$ux + 10.145}] [dict get $unets $dnet]
         via via2 [dict get $unets $dnet] $y
-        via via1 $ux [expr {$y + 1.32}]
-        hwire metal2 [expr {$y + 1.32}] $ux [dict get $unets $gnet]
-        via via2 [dict get $unets $gnet] [expr {$y + 1.32}]
+        set gy [expr {$y + $w / 2.0 + 0.32}]
+        via via1 $ux $gy
+        hwire metal2 $gy $ux [dict get $unets $gnet]
+        via via2 [dict get $unets $gnet] $gy
     }
     incr index
 }
-set utop [expr {$uy + ($index - 1) * $upitch}]
-set uring [list [expr {$ux - 12}] [expr {$uy - 3}] [expr {$ux + 12}] [expr {$utop + 3}]]
+
+# MSN, short and wide, at the top of the column
+set y [expr {$uy + ($index - 1) * $upitch + 3.6}]
+device msn sky130_fd_pr__nfet_01v8 $ux $y w 2.5 l 0.25 nf 1 guard 0 topc 1 botc 1
+rect metal1 [expr {$ux - 0.145}] [expr {$y - 1.8}] [expr {$ux + 0.145}] [expr {$y - 1.41}]
+hwire metal1 $y [expr {$ux - 12}] [expr {$ux - 0.27}] 0.29
+via via1 [expr {$ux + 0.27}] $y v h
+hwire metal2 $y [expr {$ux + 0.27}] $startx
+via via2 $startx $y
+vwire metal1 $ux [expr {$y + 1.525}] [expr {$y + 2.0}] 0.23
+via via1 $ux [expr {$y + 2.0}]
+hwire metal2 [expr {$y + 2.0}] $ux [dict get $unets SINK]
+via via2 [dict get $unets SINK] [expr {$y + 2.0}]
+set utop [expr {$y + 3.2}]
+set uring [list [expr {$ux - 12}] [expr {$uy - 3}] [expr {$ux + 12}] $utop]
 ring psd psc {*}$uring
 hwire metal1 [expr {$py + 3.35}] [expr {$px + 7 * $step}] [lindex $uring 0] 0.5
 
 # forcing pair, MFC (A) and MFA (B) as ABBA over BAAB in 10 um fingers, the
 # tail on the shared strips and dummies at the ends
 set cx 142
-set cy 44
+set cy 47.5
 set fpitch 10.29
 set prows [list $cy {LOAD TAIL CGATE TAIL LOAD} {VC VA VA VC} \
                [expr {$cy + 14}] {CGATE TAIL LOAD TAIL CGATE} {VA VC VC VA}]
@@ -395,20 +430,21 @@ via via2 $vqline $end(4)
 foreach {net top} [list VC [expr {$ota + 1.8}] LOAD [expr {$ota + 5.32}] CGATE [expr {$ota - 0.6}]] {
     vwire metal3 [dict get $column $net] [expr {$cy + [dict get $ptrack $net]}] $top 0.4
 }
-set y0 [expr {$uy - 1}]
+set tops [list VQ $uy VA [expr {[lindex $rows 0] + 1}] VB [expr {[lindex $rows 0] - 1}] \
+    SINK [expr {$ota - 1.8}] TAIL [expr {$cy + 14}] BIAS [expr {$ota + 1.5}] START [expr {$ota + 0.9}]]
 foreach {net x} $unets {
-    set top [dict get [list VQ $uy VA [expr {[lindex $rows 0] + 1}] VB [expr {[lindex $rows 0] - 1}] \
-        SINK [expr {$ota - 1.8}] BIAS $ota TAIL [expr {$cy + 14}]] $net]
-    vwire metal3 $x [expr {$net eq "VQ" ? $under : $y0}] [expr {max($top, $utop + 1.32)}] 0.4
-    if {$net ni {VQ TAIL}} {via via2 $x $top}
+    set top [dict get $tops $net]
+    set bottoms [list VQ $under BIAS [expr {$uy + 11 * $upitch}] START [expr {$uy + 13 * $upitch}]]
+    set bottom [expr {[dict exists $bottoms $net] ? [dict get $bottoms $net] : $uy}]
+    vwire metal3 $x $bottom [expr {max($top, $uy + 10 * $upitch + 1.32)}] 0.4
+    if {$net in {VA VB}} {via via2 $x $top}
 }
-hwire metal2 [expr {$ota - 1.8}] [expr {[lindex $fingers 4] + 10.145}] [dict get $unets SINK]
-vwire metal3 $gatex 86.32 [expr {$ota + 1.32}] 0.4
+vwire metal3 $gatex [expr {[lindex $rows 0] + 5.32}] [expr {$ota + 0.64}] 0.4
 foreach {y order} $rows {via via2 $gatex [expr {$y + 5.32}]}
 
-pin VDD metal1 78 140 1 power
+pin VDD metal1 78 144 1 power
 pin VSS metal1 43 [lindex $ring 1] 2 ground
-pin PGATE metal3 $gatex 100 3
+pin PGATE metal3 $gatex 104 3
 pin VA metal3 -3 72 4
 pin VB metal3 -4 72 5
 pin VOUT metal3 -5 72 6

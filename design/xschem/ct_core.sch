@@ -17,7 +17,7 @@ the correction adds the rest of the PTAT} 975 -115 0 0 0.2 0.2 {}
 T {eight units, each
 its own mismatch draw} 982 60 0 0 0.2 0.2 {}
 T {R3b, matched to R3a} 1295 -100 0 0 0.2 0.2 {}
-T {eight 9.95 um fingers, 0.5 percent
+T {eight 9.935 um fingers, 0.65 percent
 narrower than M1
 to centre Vref at 0.800 V} 1630 -405 0 0 0.2 0.2 {}
 T {35 units, 0.800 V
@@ -33,21 +33,25 @@ T {two units either side of Q1,
 at under half its density} 2370 -80 0 0 0.2 0.2 {}
 T {10 units, set in simulation near
 R3/(XTI - 1) for the kit's XTI of 5} 2770 -180 0 0 0.2 0.2 {}
-T {keeps the amplifier
-biased while the
-correction is off} 2990 -480 0 0 0.2 0.2 {}
+T {flat tail share} 2990 -480 0 0 0.2 0.2 {}
+T {START pulls the tail up hard
+until the correction current
+flows, then MSN holds it low} 3150 -560 0 0 0.2 0.2 {}
 T {loads at the density of MC, so CGATE
-rests at LOAD and the offset cancels} 3270 -480 0 0 0.2 0.2 {}
+rests at LOAD and the offset cancels} 3370 -480 0 0 0.2 0.2 {}
 T {forcing pair holds VC at VA, and its
-offset moves Vref by 3.5 mV per mV} 3270 -190 0 0 0.2 0.2 {}
+offset moves Vref by 3.5 mV per mV} 3370 -190 0 0 0.2 0.2 {}
 T {R4 current,
-half each} 3890 -480 0 0 0.2 0.2 {}
-T {half of MC} 4190 -480 0 0 0.2 0.2 {}
+half each} 3990 -480 0 0 0.2 0.2 {}
+T {copy of MC} 4290 -480 0 0 0.2 0.2 {}
 T {tail follows the
-correction current} 3440 170 0 0 0.2 0.2 {}
+correction current} 3540 170 0 0 0.2 0.2 {}
+T {short and wide, so START
+is released well before
+SINK reaches its level} 3130 170 0 0 0.2 0.2 {}
 T {equal copies into VA and VB, while MNQ
 takes the R4 current back out of VQ
-so that Q3 stays at a flat current} 4490 170 0 0 0.2 0.2 {}
+so that Q3 stays at a flat current} 4590 170 0 0 0.2 0.2 {}
 N 40 -500 300 -500 {lab=VDD}
 N 300 -500 900 -500 {lab=VDD}
 N 900 -500 1500 -500 {lab=VDD}
@@ -132,7 +136,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1480 -380 0 0 {name=M3[1:8]
-W=9.95
+W=9.935
 L=20
 nf=1
 mult=1
@@ -197,12 +201,13 @@ spiceprefix=X
 mult=1}
 N 1500 -500 2600 -500 {lab=VDD}
 N 2600 -500 3020 -500 {lab=VDD}
-N 3020 -500 3320 -500 {lab=VDD}
-N 3320 -500 3620 -500 {lab=VDD}
-N 3620 -500 3920 -500 {lab=VDD}
-N 3920 -500 4220 -500 {lab=VDD}
+N 3020 -500 3180 -500 {lab=VDD}
+N 3180 -500 3420 -500 {lab=VDD}
+N 3420 -500 3720 -500 {lab=VDD}
+N 3720 -500 4020 -500 {lab=VDD}
+N 4020 -500 4320 -500 {lab=VDD}
 C {sky130_fd_pr/pfet3_01v8.sym} 2580 -380 0 0 {name=MQ[1:2]
-W=10.78
+W=10.66
 L=20
 nf=1
 mult=1
@@ -218,7 +223,7 @@ spiceprefix=X}
 N 2600 -500 2600 -410 {lab=VDD}
 C {devices/lab_pin.sym} 2560 -380 0 0 {name=lc1 sig_type=std_logic lab=PGATE}
 C {sky130_fd_pr/pfet3_01v8.sym} 3000 -380 0 0 {name=MBP
-W=2
+W=5
 L=20
 nf=1
 mult=1
@@ -233,8 +238,8 @@ model=pfet_01v8
 spiceprefix=X}
 N 3020 -500 3020 -410 {lab=VDD}
 C {devices/lab_pin.sym} 2980 -380 0 0 {name=lc2 sig_type=std_logic lab=PGATE}
-C {sky130_fd_pr/pfet3_01v8.sym} 3300 -380 0 0 {name=MFL
-W=10
+C {sky130_fd_pr/pfet3_01v8.sym} 3160 -380 0 0 {name=MSP
+W=1
 L=20
 nf=1
 mult=1
@@ -247,11 +252,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 3320 -500 3320 -410 {lab=VDD}
-C {devices/lab_pin.sym} 3280 -380 0 0 {name=lc3 sig_type=std_logic lab=LOAD}
-C {sky130_fd_pr/pfet3_01v8.sym} 3600 -380 0 0 {name=MFO
+N 3180 -500 3180 -410 {lab=VDD}
+C {devices/lab_pin.sym} 3140 -380 0 0 {name=lc3 sig_type=std_logic lab=PGATE}
+C {sky130_fd_pr/pfet3_01v8.sym} 3400 -380 0 0 {name=MFL
 W=10
-L=20
+L=10
 nf=1
 mult=1
 body=VDD
@@ -263,11 +268,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 3620 -500 3620 -410 {lab=VDD}
-C {devices/lab_pin.sym} 3580 -380 0 0 {name=lc4 sig_type=std_logic lab=LOAD}
-C {sky130_fd_pr/pfet3_01v8.sym} 3900 -380 0 0 {name=MC[1:2]
+N 3420 -500 3420 -410 {lab=VDD}
+C {devices/lab_pin.sym} 3380 -380 0 0 {name=lc4 sig_type=std_logic lab=LOAD}
+C {sky130_fd_pr/pfet3_01v8.sym} 3700 -380 0 0 {name=MFO
 W=10
-L=20
+L=10
 nf=1
 mult=1
 body=VDD
@@ -279,11 +284,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 3920 -500 3920 -410 {lab=VDD}
-C {devices/lab_pin.sym} 3880 -380 0 0 {name=lc5 sig_type=std_logic lab=CGATE}
-C {sky130_fd_pr/pfet3_01v8.sym} 4200 -380 0 0 {name=MD
+N 3720 -500 3720 -410 {lab=VDD}
+C {devices/lab_pin.sym} 3680 -380 0 0 {name=lc5 sig_type=std_logic lab=LOAD}
+C {sky130_fd_pr/pfet3_01v8.sym} 4000 -380 0 0 {name=MC[1:2]
 W=10
-L=20
+L=10
 nf=1
 mult=1
 body=VDD
@@ -295,8 +300,24 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 4220 -500 4220 -410 {lab=VDD}
-C {devices/lab_pin.sym} 4180 -380 0 0 {name=lc6 sig_type=std_logic lab=CGATE}
+N 4020 -500 4020 -410 {lab=VDD}
+C {devices/lab_pin.sym} 3980 -380 0 0 {name=lc6 sig_type=std_logic lab=CGATE}
+C {sky130_fd_pr/pfet3_01v8.sym} 4300 -380 0 0 {name=MD[1:2]
+W=10
+L=10
+nf=1
+mult=1
+body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 4320 -500 4320 -410 {lab=VDD}
+C {devices/lab_pin.sym} 4280 -380 0 0 {name=lc7 sig_type=std_logic lab=CGATE}
 N 2600 -350 2600 -180 {lab=VQ}
 C {sky130_fd_pr/pnp_05v5.sym} 2580 -150 0 0 {name=Q3[1:2]
 model=pnp_05v5_W3p40L3p40
@@ -311,13 +332,14 @@ L=17.37
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2740 -280 0 0 {name=lc7 sig_type=std_logic lab=VC,R4_[1:9]}
-C {devices/lab_pin.sym} 2720 -250 0 0 {name=lc8 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2740 -220 0 0 {name=lc9 sig_type=std_logic lab=R4_[1:9],VQ}
+C {devices/lab_pin.sym} 2740 -280 0 0 {name=lc8 sig_type=std_logic lab=VC,R4_[1:9]}
+C {devices/lab_pin.sym} 2720 -250 0 0 {name=lc9 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2740 -220 0 0 {name=lc10 sig_type=std_logic lab=R4_[1:9],VQ}
 N 3020 -350 3020 70 {lab=BIAS}
-N 3320 -350 3320 -130 {lab=LOAD}
-N 3620 -350 3620 -130 {lab=CGATE}
-C {sky130_fd_pr/nfet3_01v8.sym} 3300 -100 0 0 {name=MFC
+N 3180 -350 3180 70 {lab=START}
+N 3420 -350 3420 -130 {lab=LOAD}
+N 3720 -350 3720 -130 {lab=CGATE}
+C {sky130_fd_pr/nfet3_01v8.sym} 3400 -100 0 0 {name=MFC
 W=40
 L=10
 nf=1
@@ -331,7 +353,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 3600 -100 0 0 {name=MFA
+C {sky130_fd_pr/nfet3_01v8.sym} 3700 -100 0 0 {name=MFA
 W=40
 L=10
 nf=1
@@ -345,18 +367,20 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 3280 -100 0 0 {name=lc10 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 3580 -100 0 0 {name=lc11 sig_type=std_logic lab=VA}
-N 3320 -70 3320 0 {lab=TAIL}
-N 3320 0 3470 0 {lab=TAIL}
-N 3470 0 3620 0 {lab=TAIL}
-N 3620 -70 3620 0 {lab=TAIL}
-N 3620 0 3770 0 {lab=TAIL}
-N 3470 0 3470 70 {lab=TAIL}
-N 3770 0 3770 70 {lab=TAIL}
-N 3920 -350 3920 -280 {lab=VC}
-C {devices/lab_pin.sym} 3920 -280 0 0 {name=lc12 sig_type=std_logic lab=VC}
-N 4220 -350 4220 70 {lab=SINK}
+C {devices/lab_pin.sym} 3380 -100 0 0 {name=lc11 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 3680 -100 0 0 {name=lc12 sig_type=std_logic lab=VA}
+N 3420 -70 3420 0 {lab=TAIL}
+N 3720 -70 3720 0 {lab=TAIL}
+N 3420 0 3570 0 {lab=TAIL}
+N 3570 0 3720 0 {lab=TAIL}
+N 3720 0 3870 0 {lab=TAIL}
+N 3870 0 4020 0 {lab=TAIL}
+N 3570 0 3570 70 {lab=TAIL}
+N 3870 0 3870 70 {lab=TAIL}
+N 4020 0 4020 70 {lab=TAIL}
+N 4020 -350 4020 -280 {lab=VC}
+C {devices/lab_pin.sym} 4020 -280 0 0 {name=lc13 sig_type=std_logic lab=VC}
+N 4320 -350 4320 70 {lab=SINK}
 C {sky130_fd_pr/nfet3_01v8.sym} 3000 100 0 0 {name=MBN
 W=2
 L=20
@@ -372,8 +396,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 N 3020 130 3020 250 {lab=VSS}
-C {devices/lab_pin.sym} 2980 100 0 0 {name=lc13 sig_type=std_logic lab=BIAS}
-C {sky130_fd_pr/nfet3_01v8.sym} 3450 100 0 0 {name=MFT[1:2]
+C {devices/lab_pin.sym} 2980 100 0 0 {name=lc14 sig_type=std_logic lab=BIAS}
+C {sky130_fd_pr/nfet3_01v8.sym} 3160 100 0 0 {name=MSN
+W=2.5
+L=0.25
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 3180 130 3180 250 {lab=VSS}
+C {devices/lab_pin.sym} 3140 100 0 0 {name=lc15 sig_type=std_logic lab=SINK}
+C {sky130_fd_pr/nfet3_01v8.sym} 3550 100 0 0 {name=MFT[1:2]
 W=2
 L=20
 nf=1
@@ -387,9 +427,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 3470 130 3470 250 {lab=VSS}
-C {devices/lab_pin.sym} 3430 100 0 0 {name=lc14 sig_type=std_logic lab=SINK}
-C {sky130_fd_pr/nfet3_01v8.sym} 3750 100 0 0 {name=MFB
+N 3570 130 3570 250 {lab=VSS}
+C {devices/lab_pin.sym} 3530 100 0 0 {name=lc16 sig_type=std_logic lab=SINK}
+C {sky130_fd_pr/nfet3_01v8.sym} 3850 100 0 0 {name=MFB
 W=2
 L=20
 nf=1
@@ -403,9 +443,25 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 3770 130 3770 250 {lab=VSS}
-C {devices/lab_pin.sym} 3730 100 0 0 {name=lc15 sig_type=std_logic lab=BIAS}
-C {sky130_fd_pr/nfet3_01v8.sym} 4200 100 0 0 {name=MN0
+N 3870 130 3870 250 {lab=VSS}
+C {devices/lab_pin.sym} 3830 100 0 0 {name=lc17 sig_type=std_logic lab=BIAS}
+C {sky130_fd_pr/nfet3_01v8.sym} 4000 100 0 0 {name=MFS
+W=0.55
+L=20
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 4020 130 4020 250 {lab=VSS}
+C {devices/lab_pin.sym} 3980 100 0 0 {name=lc18 sig_type=std_logic lab=START}
+C {sky130_fd_pr/nfet3_01v8.sym} 4300 100 0 0 {name=MN0[1:2]
 W=2
 L=20
 nf=1
@@ -419,9 +475,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 4220 130 4220 250 {lab=VSS}
-C {devices/lab_pin.sym} 4180 100 0 0 {name=lc16 sig_type=std_logic lab=SINK}
-C {sky130_fd_pr/nfet3_01v8.sym} 4500 100 0 0 {name=MNA[1:2]
+N 4320 130 4320 250 {lab=VSS}
+C {devices/lab_pin.sym} 4280 100 0 0 {name=lc19 sig_type=std_logic lab=SINK}
+C {sky130_fd_pr/nfet3_01v8.sym} 4600 100 0 0 {name=MNA[1:2]
 W=2
 L=20
 nf=1
@@ -435,11 +491,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 4520 130 4520 250 {lab=VSS}
-C {devices/lab_pin.sym} 4480 100 0 0 {name=lc17 sig_type=std_logic lab=SINK}
-N 4520 70 4520 40 {lab=VA}
-C {devices/lab_pin.sym} 4520 40 0 0 {name=lc18 sig_type=std_logic lab=VA}
-C {sky130_fd_pr/nfet3_01v8.sym} 4800 100 0 0 {name=MNB[1:2]
+N 4620 130 4620 250 {lab=VSS}
+C {devices/lab_pin.sym} 4580 100 0 0 {name=lc20 sig_type=std_logic lab=SINK}
+N 4620 70 4620 40 {lab=VA}
+C {devices/lab_pin.sym} 4620 40 0 0 {name=lc21 sig_type=std_logic lab=VA}
+C {sky130_fd_pr/nfet3_01v8.sym} 4900 100 0 0 {name=MNB[1:2]
 W=2
 L=20
 nf=1
@@ -453,11 +509,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 4820 130 4820 250 {lab=VSS}
-C {devices/lab_pin.sym} 4780 100 0 0 {name=lc19 sig_type=std_logic lab=SINK}
-N 4820 70 4820 40 {lab=VB}
-C {devices/lab_pin.sym} 4820 40 0 0 {name=lc20 sig_type=std_logic lab=VB}
-C {sky130_fd_pr/nfet3_01v8.sym} 5100 100 0 0 {name=MNQ[1:2]
+N 4920 130 4920 250 {lab=VSS}
+C {devices/lab_pin.sym} 4880 100 0 0 {name=lc22 sig_type=std_logic lab=SINK}
+N 4920 70 4920 40 {lab=VB}
+C {devices/lab_pin.sym} 4920 40 0 0 {name=lc23 sig_type=std_logic lab=VB}
+C {sky130_fd_pr/nfet3_01v8.sym} 5200 100 0 0 {name=MNQ[1:2]
 W=2
 L=20
 nf=1
@@ -471,22 +527,25 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 5120 130 5120 250 {lab=VSS}
-C {devices/lab_pin.sym} 5080 100 0 0 {name=lc21 sig_type=std_logic lab=SINK}
-N 5120 70 5120 40 {lab=VQ}
-C {devices/lab_pin.sym} 5120 40 0 0 {name=lc22 sig_type=std_logic lab=VQ}
+N 5220 130 5220 250 {lab=VSS}
+C {devices/lab_pin.sym} 5180 100 0 0 {name=lc24 sig_type=std_logic lab=SINK}
+N 5220 70 5220 40 {lab=VQ}
+C {devices/lab_pin.sym} 5220 40 0 0 {name=lc25 sig_type=std_logic lab=VQ}
 N 2200 250 2600 250 {lab=VSS}
 N 2600 250 3020 250 {lab=VSS}
-N 3020 250 3470 250 {lab=VSS}
-N 3470 250 3770 250 {lab=VSS}
-N 3770 250 4220 250 {lab=VSS}
-N 4220 250 4520 250 {lab=VSS}
-N 4520 250 4820 250 {lab=VSS}
-N 4820 250 5120 250 {lab=VSS}
+N 3020 250 3180 250 {lab=VSS}
+N 3180 250 3570 250 {lab=VSS}
+N 3570 250 3870 250 {lab=VSS}
+N 3870 250 4020 250 {lab=VSS}
+N 4020 250 4320 250 {lab=VSS}
+N 4320 250 4620 250 {lab=VSS}
+N 4620 250 4920 250 {lab=VSS}
+N 4920 250 5220 250 {lab=VSS}
 C {devices/lab_wire.sym} 2600 -350 0 0 {name=lwVQ sig_type=std_logic lab=VQ}
 C {devices/lab_wire.sym} 3020 -350 0 0 {name=lwBIAS sig_type=std_logic lab=BIAS}
-C {devices/lab_wire.sym} 3320 -350 0 0 {name=lwLOAD sig_type=std_logic lab=LOAD}
-C {devices/lab_wire.sym} 3620 -350 0 0 {name=lwCGATE sig_type=std_logic lab=CGATE}
-C {devices/lab_wire.sym} 4220 -350 0 0 {name=lwSINK sig_type=std_logic lab=SINK}
-C {devices/lab_wire.sym} 3770 0 0 0 {name=lwTAIL sig_type=std_logic lab=TAIL}
+C {devices/lab_wire.sym} 3180 -350 0 0 {name=lwSTART sig_type=std_logic lab=START}
+C {devices/lab_wire.sym} 3420 -350 0 0 {name=lwLOAD sig_type=std_logic lab=LOAD}
+C {devices/lab_wire.sym} 3720 -350 0 0 {name=lwCGATE sig_type=std_logic lab=CGATE}
+C {devices/lab_wire.sym} 4320 -350 0 0 {name=lwSINK sig_type=std_logic lab=SINK}
+C {devices/lab_wire.sym} 3870 0 0 0 {name=lwTAIL sig_type=std_logic lab=TAIL}
 
