@@ -188,3 +188,79 @@ Model fixture without an operating point at ff, -40 C
 Model seeds in one deck
   Forty copies of the amplifier in one deck, each with its own mismatch draw, took 5.5 GB and had not
   finished after 11 minutes. Each seeded amplifier now runs in its own deck with its own seed.
+
+Model fixtures reading the transistors' own answer
+  The model took VBE, dVBE, the string resistances and VOUT from a sweep of the whole core on an ideal loop,
+  so with no offset it returned the transistors' Vref by construction and ``model_agreement`` tested only
+  the offset and trim terms. The core's part now comes from a fixture of one pnp unit (the kit's law for
+  its saturation current, with a drifting emission coefficient), one resistor unit with two temperature
+  coefficients, and the mirrors at 27 C with their output conductance. M3 sits at VOUT, 0.22 V above VB
+  at 85 C, so without the conductance its ratio moved 0.5 percent over temperature.
+
+Model spread of the temperature coefficient too narrow
+  The model's worst temperature coefficient over a thousand draws at tt was 33.9 ppm/C while transistor
+  seeds reached 44.2 ppm/C. The kit draws a pnp's saturation current and its XTI from one number, and a
+  mirror's error follows gm/Id, so both move with temperature, while the model held each error constant.
+  Every device group is now seeded at six temperatures and drawn as shapes over temperature, and the trim
+  DAC's step error of each bit is drawn with the offset.
+
+Correction current in Q3
+  In the first cut of the curvature correction the R4 current flowed into Q3, so Q3's current was no
+  longer flat and only about a tenth of the curvature was removed. MNQ now takes the R4 current back out
+  of VQ, and Q3 runs at MQ's flat current.
+
+Correction copies of unequal width
+  The correction's copies were 2 and 4 um devices, and Vref moved by about 8 mV at the ss corner of the
+  fets. They are now repeated unit devices.
+
+Forcing amplifier tail stuck at VDD
+  The first start bias of the correction's forcing amplifier pushed a PMOS current into its tail, and the
+  DC solution settled with the tail at VDD and the correction off. The bias now comes through an NMOS
+  diode.
+
+Wide-metal spacing beside Q3
+  With solid dummy plates diagonal to the Q3 frames, Magic flagged met1.3a at the inner corners of the
+  neighbouring Q2 frames. Those four dummies keep open frames with their emitter tied on metal2.
+
+Start-up margin with the lower Q1 current
+  With R1 at 8 units Q1 runs at 1.6 uA in place of 2.5 uA, VA fell by 9 to 12 mV, and CORE_OK fell at
+  -40 C in 2 of 20 seeds at code 16. The start-up's replica is now 1.2 um wide (0.3 uA), and the sense
+  margin is 25.5 to 31 mV over those seeds.
+
+Slow start of the correction
+  A 0.14 uA tail slewed the forcing amplifier's output from VDD over about 40 us, so the correction settled
+  only after HOLD and the glitch at the end of calibration reached 30 mV at ff_hot. A start-up boost, a
+  flat share of tail current, 10/10 um loads and a second MD and MN0 fixed it.
+
+Correction oscillating at ss_cold
+  The first boost of the forcing amplifier released too near SINK's operating level and oscillated with a
+  period of about 10 us at ss_cold. Its release device MSN is now 2.5/0.25 um, which lets go well below
+  that level.
+
+Gmin stepping in the corrected core's sweep
+  At tt on the schematic, dynamic gmin stepping failed once between -40 and -35 C in the power-up bench's
+  DC sweep, which the bench rejects. A larger start bias of the forcing amplifier removed it.
+
+Glitch at the end of calibration below mid-scale
+  At ff_hot the loop closed with VOUT 24 to 36 mV off its path for codes 13 to 15, against 1 to 9 mV for
+  codes 16 to 18, so the glitch followed the side of mid-scale and not the distance from it. During the
+  search the Miller capacitor floats between its open switches. Whenever OUT sat near VDD, the lvt pmos
+  half of the switch on OUT leaked about 75 nA at 85 C into the floating plate, and the 0.15 um pmos half
+  of the loop switch about 13 nA into the held PGATE. With bit 4 cleared, LOADP swings lower and OUT higher in
+  the later trials, so a code below mid-scale lost 20 to 25 mV of the capacitor's voltage before the
+  loop closed. Both pmos halves are now standard devices of 0.5 um, which leak a few fA there. With an
+  offset placed in the amplifier at ff_hot, codes 13, 15, 17 and 19 now give 4.8, 3.8, 0.5 and 1.4 mV.
+  A first fix with the pmos halves removed broke the operating point of a seeded amplifier fixture,
+  because the freed plate then had no DC path with OUT high.
+
+Residual offset above half a step
+  The search does not always end on the nearest code. It runs on the current of the uncalibrated loop,
+  whose Vref is off by about 1 percent for each mV of untrimmed offset, and the DAC copies PGATE, so a
+  part 3 mV off is searched with units about 3 percent away from those of the calibrated loop. For codes
+  six steps from mid-scale that moves the boundary between two codes by up to 0.2 step. The model as it
+  stood before its fixtures were rebuilt, with ideal DAC units, put 20 of a thousand draws at tt above
+  half a step, 13 of them among the 64 with more than 2 mV of untrimmed offset. The step itself also differs between parts (0.39 to 0.52 mV
+  over 30 seeds of the amplifier, DAC and start-up on a fixed core at tt), so half a nominal step is not
+  each part's own. In those 30 seeds the search, run on the DC balance of each code, always ended on the
+  nearest code, so the DAC's own mismatch was not the cause, and at 85 C the leakage into the held PGATE
+  (above) added to it.
