@@ -578,3 +578,33 @@ def core_at_release_pct(t, vdd, rst_n, reference, va):
     if not high.size:
         raise MeasureError("RST_N never reaches a full logic high")
     return 100 * va[high].min() / va[-1]
+
+
+def ready_false_us(t, ready, ready_supply, vref, final, tolerance=0.005, t_start=None, step=1e-9):
+    """Longest stretch from t_start on with READY high and Vref outside tolerance of final, in us."""
+    t = _axis(t, "t")
+    ready = _vector(ready, "ready")
+    ready_supply = _vector(ready_supply, "ready_supply")
+    vref = _vector(vref, "vref")
+    _same_length(t, "t", ready=ready, ready_supply=ready_supply, vref=vref)
+    final = _scalar(final, "final")
+    tolerance = _scalar(tolerance, "tolerance")
+    step = _scalar(step, "step")
+    t_start = t[0] if t_start is None else _scalar(t_start, "t_start")
+    if final <= 0:
+        raise MeasureError(f"final Vref {final!r} is not positive")
+    if tolerance <= 0 or step <= 0:
+        raise MeasureError(f"tolerance {tolerance!r} and step {step!r} must be positive")
+    if not t[0] <= t_start < t[-1]:
+        raise MeasureError(f"start {t_start!r} is outside the record [{t[0]!r}, {t[-1]!r}]")
+
+    # both conditions on a fine uniform grid, so that edges between samples count
+    grid = np.arange(t_start, t[-1], step)
+    high = np.interp(grid, t, ready) > 0.5 * np.interp(grid, t, ready_supply)
+    outside = np.abs(np.interp(grid, t, vref) - final) > tolerance * final
+    bad = np.concatenate(([False], high & outside, [False])).astype(int)
+    starts = np.flatnonzero(np.diff(bad) == 1)
+    ends = np.flatnonzero(np.diff(bad) == -1)
+    if not starts.size:
+        return 0.0
+    return float((ends - starts).max() * step * 1e6)

@@ -21,6 +21,7 @@ from measure import (
     read_csv_columns,
     read_figures,
     read_wrdata,
+    ready_false_us,
     ready_time_us,
     reset_release,
     rms_noise_uv,
@@ -826,3 +827,72 @@ def test_core_at_release_rejects_bad_input():
     va[100] = np.nan
     with pytest.raises(MeasureError):
         core_at_release_pct(t, vdd, rst_n, reference, va)
+
+
+# READY high while Vref is out of its band
+
+def ready_record(ready_falls, vref_steps, supply=1.8):
+    """READY high until it falls, and Vref at 0.8 V but for (start, stop, volts) stretches."""
+    t = np.linspace(0, 10e-6, 2001)
+    ready = np.where(t < ready_falls, supply, 0.0)
+    vref = np.full_like(t, 0.8)
+    for start, stop, volts in vref_steps:
+        vref = np.where((t >= start) & (t < stop), volts, vref)
+    return t, ready, np.full_like(t, supply), vref
+
+
+def test_ready_false_known_answer():
+    # Vref drops 10 mV at 5.3 us, READY falls at 5.7 us
+    t, ready, supply, vref = ready_record(5.7e-6, [(5.3e-6, 10e-6, 0.79)])
+    assert ready_false_us(t, ready, supply, vref, 0.8) == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("volts", [0.79, 0.81])
+def test_ready_false_counts_either_side(volts):
+    t, ready, supply, vref = ready_record(8e-6, [(2e-6, 3e-6, volts)])
+    assert ready_false_us(t, ready, supply, vref, 0.8) == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-6, 0.6e-6), (0.6e-6, 0.3e-6)])
+def test_ready_false_takes_the_longest_stretch_in_both_orders(first, second):
+    t, ready, supply, vref = ready_record(9e-6, [(1e-6, 1e-6 + first, 0.79), (5e-6, 5e-6 + second, 0.81)])
+    assert ready_false_us(t, ready, supply, vref, 0.8) == pytest.approx(0.6, abs=0.01)
+
+
+def test_ready_false_tolerance():
+    # 3 mV is inside 0.5 percent of 0.8 V, outside 0.3 percent
+    t, ready, supply, vref = ready_record(8e-6, [(2e-6, 3e-6, 0.803)])
+    assert ready_false_us(t, ready, supply, vref, 0.8) == 0.0
+    assert ready_false_us(t, ready, supply, vref, 0.8, tolerance=0.003) == pytest.approx(1.0, abs=0.01)
+
+
+def test_ready_false_ready_threshold_follows_its_supply():
+    # READY at 0.6 V is low against a 1.8 V supply and high against a 1 V one
+    t, _, _, vref = ready_record(8e-6, [(2e-6, 3e-6, 0.79)])
+    ready = np.full_like(t, 0.6)
+    assert ready_false_us(t, ready, np.full_like(t, 1.8), vref, 0.8) == 0.0
+    assert ready_false_us(t, ready, np.full_like(t, 1.0), vref, 0.8) == pytest.approx(1.0, abs=0.01)
+
+
+def test_ready_false_from_the_start_time():
+    t, ready, supply, vref = ready_record(9e-6, [(1e-6, 2e-6, 0.79), (4e-6, 4.5e-6, 0.79)])
+    assert ready_false_us(t, ready, supply, vref, 0.8) == pytest.approx(1.0, abs=0.01)
+    assert ready_false_us(t, ready, supply, vref, 0.8, t_start=1.8e-6) == pytest.approx(0.5, abs=0.01)
+
+
+def test_ready_false_rejects_bad_input():
+    t, ready, supply, vref = ready_record(5e-6, [(2e-6, 3e-6, 0.79)])
+    with pytest.raises(MeasureError):
+        ready_false_us(t, ready[:-1], supply, vref, 0.8)
+    with pytest.raises(MeasureError):
+        ready_false_us(t[::-1], ready, supply, vref, 0.8)
+    with pytest.raises(MeasureError):
+        ready_false_us(t, ready, supply, np.full_like(t, np.nan), 0.8)
+    with pytest.raises(MeasureError):
+        ready_false_us(t, ready, supply, vref, 0.0)
+    with pytest.raises(MeasureError):
+        ready_false_us(t, ready, supply, vref, 0.8, tolerance=0.0)
+    with pytest.raises(MeasureError):
+        ready_false_us(t, ready, supply, vref, 0.8, t_start=12e-6)
+    with pytest.raises(MeasureError):
+        ready_false_us(t, ready, supply, vref, "x")
