@@ -97,10 +97,10 @@ def amplifier(tag, va, pgate, trims):
         return f"{name}_{tag}"
     return [
         f"xamp_{tag} vdd 0 {va} {node('vb')} {node('px')} {node('out')} {node('lp')} {node('lm')} {node('kick')}"
-        f" {node('ibias')} {node('ibsu')} 0 vdd 0 vdd {node('cmp')} ct_amp",
+        f" {node('ibias')} {node('ibsu')} 0 vdd 0 vdd {node('cmp')} {node('floorb')} ct_amp",
         f"xdac_{tag} vdd 0 {pgate} {trims} 0 {node('lp')} {node('lm')} ct_trim_dac",
         f"xstart_{tag} vdd 0 {pgate} {va} {node('ibias')} {node('ibsu')} {node('lp')} {node('kick')}"
-        f" {node('sok')} {node('cok')} ct_startup",
+        f" {node('sok')} {node('cok')} {node('protect')} {node('floorb')} ct_startup",
         f"bvb_{tag} {node('vb')} 0 v = v({va}) - (v({node('out')}) - v({pgate}))",
     ]
 
@@ -270,7 +270,7 @@ def noise_deck(env, vdd, bias, band=NOISE_BAND):
     lines += [f"vdd vdd 0 {vdd} ac 1", "xcore vdd 0 pg va vb vout ct_core"] + ideal_loop(vdd) + ["",
               f"vva vaa 0 {bias['VA']:.9g}", f"vpg pga 0 {bias['PGATE']:.9g}"]
     lines += trim_sources("a", MIDDLE_CODE, vdd) + amplifier("a", "vaa", "pga", trim_nodes("a"))
-    lines += ["", f"vfin fin 0 {bias['VOUT']:.9g} ac 1", "xfilter fin fref 0 ct_filter", f"cpin fref 0 {PIN_LOAD}"]
+    lines += ["", f"vfin fin 0 {bias['VOUT']:.9g} ac 1", "xfilter fin fref 0 0 ct_filter", f"cpin fref 0 {PIN_LOAD}"]
     sweep = "dec 20 {:g} {:g}".format(*band)
     steps = ["op", f"noise v(vout) vdd {sweep}", "setplot noise1", "wrdata noise_core.txt onoise_spectrum",
              f"noise v(vb_a,vaa) vdd {sweep}", "setplot noise3", "wrdata noise_amplifier.txt onoise_spectrum",

@@ -7,10 +7,10 @@ xsplit VDD VSS VREF HOLD_IN CAL_IN TRIM4_IN TRIM3_IN TRIM2_IN TRIM1_IN TRIM0_IN 
 .subckt ct_analog_split VDD VSS VREF HOLD_IN CAL_IN TRIM4_IN TRIM3_IN TRIM2_IN TRIM1_IN TRIM0_IN CMP_OUT RST_N
 + PGATE_AMP PGATE
 xcore VDD VSS PGATE VA VB VOUT ct_core
-xamp VDD VSS VA VB PGATE_AMP OUT LOADP LOADM KICK IBIAS IBSU HOLD HOLDB CAL CALB CMP ct_amp
+xamp VDD VSS VA VB PGATE_AMP OUT LOADP LOADM KICK IBIAS IBSU HOLD HOLDB CAL CALB CMP FLOORB ct_amp
 xdac VDD VSS PGATE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL LOADP LOADM ct_trim_dac
-xstartup VDD VSS PGATE VA IBIAS IBSU LOADP KICK SUPPLY_OK CORE_OK ct_startup
-xfilter VOUT VREF VSS ct_filter
+xstartup VDD VSS PGATE VA IBIAS IBSU LOADP KICK SUPPLY_OK CORE_OK PROTECT FLOORB ct_startup
+xfilter VOUT VREF VSS PROTECT ct_filter
 
 * control lines
 xbhold HOLD_IN VSS VSS VDD VDD HOLD sky130_fd_sc_hd__buf_2

@@ -69,6 +69,27 @@ T {CMP high when OUT
 is above PGATE} 5155 -25 0 0 0.2 0.2 {}
 T {inverter} 5155 185 0 0 0.2 0.2 {}
 T {to the logic buffer} 5275 165 0 0 0.2 0.2 {}
+T {gate floor} 5420 -480 0 0 0.25 0.25 {}
+T {0.6/20 replica of the 80/20
+mirrors; at 0.25 uA its gate
+sits 50 to 250 mV below
+PGATE over the corners} 5300 -290 0 0 0.2 0.2 {}
+T {a quarter of
+an IBIAS unit} 5300 220 0 0 0.2 0.2 {}
+T {0.1 uA tail} 5740 -460 0 0 0.2 0.2 {}
+T {lvt pair, inputs
+near VSS} 5830 -300 0 0 0.2 0.2 {}
+T {mirror load} 5500 100 0 0 0.2 0.2 {}
+T {FLOORB falls when
+PGATE drops below RG} 6000 -100 0 0 0.2 0.2 {}
+T {ten IBSU units, about
+10 uA, twice the sink
+of the second stage} 6200 -470 0 0 0.2 0.2 {}
+T {lifts PGATE at the floor;
+1 um long for low leakage
+onto the held gate} 6200 -210 0 0 0.2 0.2 {}
+T {At the floor PGATE is lifted by a limited current, which caps the mirrors at about the
+replica current density and stops the core kick (FLOORB), without a load on PGATE above it.} 5300 360 0 0 0.2 0.2 {}
 N 40 -500 2300 -500 {lab=VDD}
 N 2300 -500 4100 -500 {lab=VDD}
 N 4100 -500 4360 -500 {lab=VDD}
@@ -686,3 +707,203 @@ m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
+N 5140 -500 6300 -500 {lab=VDD}
+N 5260 300 6300 300 {lab=VSS}
+N 5480 -500 5480 -410 {lab=VDD}
+N 5480 -350 5480 -300 {lab=RG}
+N 5480 -300 5480 150 {lab=RG}
+N 5440 -380 5440 -300 {lab=RG}
+N 5440 -300 5480 -300 {lab=RG}
+N 5480 210 5480 300 {lab=VSS}
+N 5720 -500 5720 -430 {lab=VDD}
+N 5660 -270 5660 -300 {lab=GT}
+N 5660 -300 5780 -300 {lab=GT}
+N 5780 -300 5780 -270 {lab=GT}
+N 5720 -370 5720 -300 {lab=GT}
+N 5660 -210 5660 30 {lab=GA}
+N 5780 -210 5780 30 {lab=GB}
+N 5620 60 5620 0 {lab=GB}
+N 5620 0 5780 0 {lab=GB}
+N 5820 60 5820 0 {lab=GB}
+N 5820 0 5780 0 {lab=GB}
+N 5660 90 5660 300 {lab=VSS}
+N 5780 90 5780 300 {lab=VSS}
+N 5980 -500 5980 -430 {lab=VDD}
+N 5980 -370 5980 30 {lab=FLOORB}
+N 5980 90 5980 300 {lab=VSS}
+N 6180 -500 6180 -430 {lab=VDD}
+N 6180 -370 6180 -230 {lab=PU}
+N 6180 -170 6180 -100 {lab=PGATE}
+C {sky130_fd_pr/pfet_01v8.sym} 5460 -380 0 0 {name=MGR
+W=0.6
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 5480 -380 0 1 {name=l1001 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5480 0 3 0 {name=l1002 sig_type=std_logic lab=RG}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5460 180 0 0 {name=MGS
+W=2.5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 5440 180 0 0 {name=l1003 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 5480 180 0 1 {name=l1004 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5700 -400 0 0 {name=MGT
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 5680 -400 0 0 {name=l1005 sig_type=std_logic lab=IBSU}
+C {devices/lab_pin.sym} 5720 -400 0 1 {name=l1006 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5640 -240 0 0 {name=MGA
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5800 -240 0 1 {name=MGB
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 5720 -340 3 0 {name=l1007 sig_type=std_logic lab=GT}
+C {devices/lab_pin.sym} 5620 -240 0 0 {name=l1008 sig_type=std_logic lab=PGATE}
+C {devices/lab_pin.sym} 5820 -240 0 1 {name=l1009 sig_type=std_logic lab=RG}
+C {devices/lab_pin.sym} 5660 -240 0 1 {name=l1010 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5780 -240 0 0 {name=l1011 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5640 60 0 0 {name=MGL2
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 60 0 1 {name=MGL1
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 5660 60 0 1 {name=l1012 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5780 60 0 0 {name=l1013 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5660 -100 3 0 {name=l1014 sig_type=std_logic lab=GA}
+C {devices/lab_pin.sym} 5780 -100 3 0 {name=l1015 sig_type=std_logic lab=GB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5960 -400 0 0 {name=MGU
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5960 60 0 0 {name=MGN
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 5940 -400 0 0 {name=l1016 sig_type=std_logic lab=IBSU}
+C {devices/lab_pin.sym} 5940 60 0 0 {name=l1017 sig_type=std_logic lab=GA}
+C {devices/lab_pin.sym} 5980 -400 0 1 {name=l1018 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5980 60 0 1 {name=l1019 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5980 -150 3 0 {name=l1020 sig_type=std_logic lab=FLOORB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6160 -400 0 0 {name=MPU[9:0]
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 6140 -400 0 0 {name=l1021 sig_type=std_logic lab=IBSU}
+C {devices/lab_pin.sym} 6180 -400 0 1 {name=l1022 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 6160 -200 0 0 {name=MPS
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 6180 -300 3 0 {name=l1023 sig_type=std_logic lab=PU}
+C {devices/lab_pin.sym} 6140 -200 0 0 {name=l1024 sig_type=std_logic lab=FLOORB}
+C {devices/lab_pin.sym} 6180 -200 0 1 {name=l1025 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 6180 -100 0 1 {name=l1026 sig_type=std_logic lab=PGATE}
+C {devices/ipin.sym} 5420 -440 0 0 {name=p17 lab=IBSU sim_pinnumber=17}
+C {devices/opin.sym} 6260 -150 0 0 {name=p18 lab=FLOORB sim_pinnumber=18}
+C {devices/lab_pin.sym} 5420 -440 0 1 {name=l1027 sig_type=std_logic lab=IBSU}
+C {devices/lab_pin.sym} 6260 -150 0 0 {name=l1028 sig_type=std_logic lab=FLOORB}

@@ -42,15 +42,15 @@ stage releases PGATE,
 whatever the trim code} 2370 -615 0 0 0.2 0.2 {}
 T {weak pull-down on PGATE
 while the core is off} 2370 175 0 0 0.2 0.2 {}
-T {hysteresis unit, 60 mV,
-shorted once the
-supply is good} 2540 -760 0 0 0.2 0.2 {}
+T {0.35/25, about 40 mV
+of hysteresis, shorted
+once the supply is good} 2540 -760 0 0 0.2 0.2 {}
 T {2 um keeps its drop under
 a tenth of a unit} 3190 -675 0 0 0.2 0.2 {}
 T {unit 0.35/40, about 41 kohm;
 6 units above VTAP} 2815 -485 0 0 0.2 0.2 {}
 T {30 units below VTAP:
-1.51 V rising, 1.45 V
+1.52 V rising, 1.48 V
 falling at tt} 2815 -215 0 0 0.2 0.2 {}
 T {31 units; R1/R2 = 7.75 also
 cancels the divider's PTAT
@@ -72,7 +72,7 @@ T {standard nfet, four 8/4
 units a side, 0.45 mV sigma} 3960 -75 0 0 0.2 0.2 {}
 T {SY rises once
 VE2 passes VE1} 4570 -75 0 0 0.2 0.2 {}
-T {20 units, about 0.2 uA} 4365 230 0 0 0.2 0.2 {}
+T {8 units, about 0.5 uA} 4365 230 0 0 0.2 0.2 {}
 T {The tail is a resistor so that the pair runs from the first volt of supply.
 An IBIAS tail, switched on at 0.85 V, pulled channel charge out of SY
 and lifted it for half a microsecond.} 3960 380 0 0 0.2 0.2 {}
@@ -101,10 +101,29 @@ the 0.42 um bin fails at ss} 1610 -155 0 0 0.2 0.2 {}
 T {50 fF holds CORE_HI
 low on a fast ramp} 1820 -140 0 0 0.2 0.2 {}
 T {50 fF to VSS holds CORE_OK
+T {off at the gate floor, so the
+kick stops where the floor does} 2390 330 0 0 0.2 0.2 {}
+T {about 200 fF: a fast fall
+of the supply reaches VE2
+ahead of the divider} 3970 -700 0 0 0.2 0.2 {}
+T {lifts SUPPLY_LOW as SY
+falls towards the balance
+of the pair, long before
+MSS lets go} 4930 -560 0 0 0.2 0.2 {}
+T {pin protect} 5800 -900 0 0 0.3 0.3 {}
+T {0.42/4 on IBSU,
+about 0.1 uA} 5900 -700 0 0 0.2 0.2 {}
+T {clear DLY while the supply
+or the core flag is low} 5880 -40 0 0 0.2 0.2 {}
+T {1.25 pF: about 9 us from
+RST_N rising to PROTECT
+falling at tt} 6220 -160 0 0 0.2 0.2 {}
+T {inverter, PROTECT high
+holds the pin at VSS} 6450 -560 0 0 0.2 0.2 {}
 low where the inverter is
 slower than the ramp} 2250 -140 0 0 0.2 0.2 {}
-N -400 -800 5700 -800 {lab=VDD}
-N -400 800 5700 800 {lab=VSS}
+N -400 -800 6640 -800 {lab=VDD}
+N -400 800 6640 800 {lab=VSS}
 N 20 -800 20 -670 {lab=VDD}
 N 20 -610 20 -510 {lab=KS}
 N 20 -450 20 470 {lab=KICK}
@@ -138,7 +157,6 @@ N 2130 -290 2130 800 {lab=VSS}
 N 2130 -400 2300 -400 {lab=CORE_OK}
 N 2360 120 2360 50 {lab=PGATE}
 N 2360 50 2460 50 {lab=PGATE}
-N 2360 180 2360 800 {lab=VSS}
 N 2360 -800 2360 -670 {lab=VDD}
 N 2360 -610 2360 -560 {lab=LOADP}
 N 2360 -560 2440 -560 {lab=LOADP}
@@ -175,8 +193,8 @@ N 4180 -70 4180 -20 {lab=ST}
 N 4180 -20 4520 -20 {lab=ST}
 N 4520 -20 4520 -70 {lab=ST}
 N 4350 -20 4350 80 {lab=ST}
-N 4350 170 4310 170 {lab=ST,RT_[19:1]}
-N 4350 230 4310 230 {lab=RT_[19:1],VSS}
+N 4350 170 4310 170 {lab=ST,RT_[7:1]}
+N 4350 230 4310 230 {lab=RT_[7:1],VSS}
 N 4520 -300 4740 -300 {lab=SY}
 N 4740 -300 4740 -200 {lab=SY}
 N 4740 -200 4780 -200 {lab=SY}
@@ -214,14 +232,14 @@ N 2230 -400 2230 -230 {lab=CORE_OK}
 N 2230 -170 2230 800 {lab=VSS}
 C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 800 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} 5760 -200 0 0 {name=p3 lab=PGATE}
+C {devices/iopin.sym} 6700 -200 0 0 {name=p3 lab=PGATE}
 C {devices/ipin.sym} -400 -200 0 0 {name=p4 lab=VA}
 C {devices/ipin.sym} -400 -160 0 0 {name=p5 lab=IBIAS}
 C {devices/ipin.sym} -400 -120 0 0 {name=p6 lab=IBSU}
-C {devices/iopin.sym} 5760 -160 0 0 {name=p7 lab=LOADP}
-C {devices/opin.sym} 5760 -120 0 0 {name=p8 lab=KICK}
-C {devices/opin.sym} 5760 -80 0 0 {name=p9 lab=SUPPLY_OK}
-C {devices/opin.sym} 5760 -40 0 0 {name=p10 lab=CORE_OK}
+C {devices/iopin.sym} 6700 -160 0 0 {name=p7 lab=LOADP}
+C {devices/opin.sym} 6700 -120 0 0 {name=p8 lab=KICK}
+C {devices/opin.sym} 6700 -80 0 0 {name=p9 lab=SUPPLY_OK}
+C {devices/opin.sym} 6700 -40 0 0 {name=p10 lab=CORE_OK}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=MS2
 W=0.55
 L=20
@@ -466,7 +484,7 @@ C {devices/lab_pin.sym} 2320 -640 0 0 {name=l43 sig_type=std_logic lab=CORE_OK}
 C {devices/lab_pin.sym} 2360 -640 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2440 -560 0 1 {name=l45 sig_type=std_logic lab=LOADP}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2800 -700 0 0 {name=RDH
-L=40
+L=25
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -618,13 +636,13 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 4560 -100 0 1 {name=l78 sig_type=std_logic lab=VE1}
 C {devices/lab_pin.sym} 4520 -100 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4350 80 3 0 {name=l80 sig_type=std_logic lab=ST}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4350 200 0 0 {name=RT[19:0]
+C {sky130_fd_pr/res_high_po_0p35.sym} 4350 200 0 0 {name=RT[7:0]
 L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 4310 170 0 0 {name=l81 sig_type=std_logic lab=ST,RT_[19:1]}
-C {devices/lab_pin.sym} 4310 230 0 0 {name=l82 sig_type=std_logic lab=RT_[19:1],VSS}
+C {devices/lab_pin.sym} 4310 170 0 0 {name=l81 sig_type=std_logic lab=ST,RT_[7:1]}
+C {devices/lab_pin.sym} 4310 230 0 0 {name=l82 sig_type=std_logic lab=RT_[7:1],VSS}
 C {devices/lab_pin.sym} 4330 200 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -640 0 0 {name=MSU[2:0]
 W=0.42
@@ -785,3 +803,137 @@ C {devices/lab_pin.sym} 2040 -400 1 0 {name=l40 sig_type=std_logic lab=KK}
 C {devices/lab_pin.sym} 2300 -400 0 1 {name=l99 sig_type=std_logic lab=CORE_OK}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2230 -200 0 0 {name=CCO model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 150 0 0 {name=l100 sig_type=std_logic lab=KK}
+N 2360 180 2360 270 {lab=KF}
+N 2360 330 2360 800 {lab=VSS}
+N 3950 -800 3950 -650 {lab=VDD}
+N 4900 -800 4900 -590 {lab=VDD}
+N 4900 -530 4900 -320 {lab=SUPPLY_LOW}
+N 5870 -800 5870 -670 {lab=VDD}
+N 5870 -610 5870 -300 {lab=DLY}
+N 5870 -300 5870 -130 {lab=DLY}
+N 5870 -300 6070 -300 {lab=DLY}
+N 6070 -300 6070 -130 {lab=DLY}
+N 5870 -70 5870 800 {lab=VSS}
+N 6070 -70 6070 800 {lab=VSS}
+N 6070 -300 6200 -300 {lab=DLY}
+N 6200 -300 6200 -230 {lab=DLY}
+N 6200 -170 6200 800 {lab=VSS}
+N 6420 -800 6420 -510 {lab=VDD}
+N 6380 -480 6380 -400 {lab=DLY}
+N 6380 -400 6380 -320 {lab=DLY}
+N 6420 -450 6420 -400 {lab=PROTECT}
+N 6420 -400 6420 -350 {lab=PROTECT}
+N 6420 -400 6560 -400 {lab=PROTECT}
+N 6420 -290 6420 800 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 300 0 0 {name=MKF
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2360 230 3 0 {name=l1001 sig_type=std_logic lab=KF}
+C {devices/lab_pin.sym} 2320 300 0 0 {name=l1002 sig_type=std_logic lab=FLOORB}
+C {devices/lab_pin.sym} 2360 300 0 1 {name=l1003 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3950 -620 0 0 {name=CFF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3950 -590 3 0 {name=l1004 sig_type=std_logic lab=VE2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4880 -560 0 0 {name=MSF
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 4860 -560 0 0 {name=l1005 sig_type=std_logic lab=SY}
+C {devices/lab_pin.sym} 4900 -560 0 1 {name=l1006 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5850 -640 0 0 {name=MPC
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 5830 -640 0 0 {name=l1007 sig_type=std_logic lab=IBSU}
+C {devices/lab_pin.sym} 5870 -640 0 1 {name=l1008 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5850 -100 0 0 {name=MPS
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6050 -100 0 0 {name=MPK
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 5970 -300 3 0 {name=l1009 sig_type=std_logic lab=DLY}
+C {devices/lab_pin.sym} 5830 -100 0 0 {name=l1010 sig_type=std_logic lab=SUPPLY_OKB}
+C {devices/lab_pin.sym} 6030 -100 0 0 {name=l1011 sig_type=std_logic lab=KK}
+C {devices/lab_pin.sym} 5870 -100 0 1 {name=l1012 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 6070 -100 0 1 {name=l1013 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 -200 0 0 {name=CPD model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 -480 0 0 {name=MPIP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 -320 0 0 {name=MPIN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 6380 -400 0 0 {name=l1014 sig_type=std_logic lab=DLY}
+C {devices/lab_pin.sym} 6560 -400 0 1 {name=l1015 sig_type=std_logic lab=PROTECT}
+C {devices/lab_pin.sym} 6420 -480 0 1 {name=l1016 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 6420 -320 0 1 {name=l1017 sig_type=std_logic lab=VSS}
+C {devices/opin.sym} 6700 0 0 0 {name=p11 lab=PROTECT}
+C {devices/ipin.sym} -400 -80 0 0 {name=p12 lab=FLOORB}
