@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 comma := ,
 CROSSINGS := ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
 
-.PHONY: all netlists sar flow layout pictures powerup slow-ramp supply-dip reset-seeds corner-seeds crossings \
+.PHONY: all netlists sar flow layout pictures powerup slow-ramp supply-dip line-step reset-seeds corner-seeds crossings \
 	model-crossings trim-linearity noise-wide datasheet datasheet-deps deps test check clean
 
 all: netlists sar layout
@@ -43,10 +43,13 @@ slow-ramp: all
 	$(call record,slow_ramp,$(RECORDS) slow_ramp --corner ss_cold$(comma)ff_hot)
 
 supply-dip: all
-	$(call record,supply_dip,$(RECORDS) supply_dip --corner tt$(comma)ss_cold$(comma)ff_hot)
+	$(call record,supply_dip,$(CONFIG) dip --corner tt$(comma)ss_cold$(comma)ff_hot)
+
+line-step: all
+	$(call record,line_step,$(RECORDS) line_step --corner tt$(comma)ss_cold$(comma)ff_hot)
 
 reset-seeds: all
-	$(call record,reset_seeds,$(RECORDS) reset --corner tt --samples 20)
+	$(call record,reset_seeds,$(RECORDS) reset --corner tt$(comma)ss_cold$(comma)ff_hot --samples 20)
 
 corner-seeds: all
 	$(call record,corner_seeds,$(CONFIG) powerup --corner ss_cold$(comma)ff_hot --samples 20)

@@ -20,6 +20,9 @@ SETTLE_WINDOW = 10e-6
 SWEEP_AGREEMENT_MV = 1.0
 RECORD_TAIL = 100e-6
 DIP_EDGE = 1e-6
+DIP_HOLD = 10e-6
+FIRST_DIP = 90e-6
+DIP_RECOVERY = 75e-6
 BITS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 INNER = "xdut.xsplit"
 GLITCH_LEAD = 50e-9
@@ -198,6 +201,7 @@ def slow_ramp(env, folder, vdd, temp, ramp):
         raise BenchError("RST_N or CAL never switches")
     release = reset[0][-1]
     start, stop = t[-1] - SETTLE_WINDOW, t[-1]
+    peak_time, peak = measure.window_peak(t, vref, t[0], t[-1])
     return {
         "release_v": pin_at(data, release),
         "search_start_v": pin_at(data, cal[0][-1]),
@@ -209,52 +213,67 @@ def slow_ramp(env, folder, vdd, temp, ramp):
         "t_ready_us": measure.ready_time_us(t, data["v(sup)"], data["v(ready)"], vref, supply_level=1.62,
                                             tolerance=0.005, final_window=SETTLE_WINDOW),
         "vref_v": measure.mean_window(t, vref, start, stop),
-        "code": code_in(data, vdd, start, stop),
-    }
-
-
-def supply_dip(env, folder, vdd, temp, ramp, level, dip_start, dip_length):
-    edges = [dip_start, dip_start + DIP_EDGE, dip_start + DIP_EDGE + dip_length, dip_start + 2 * DIP_EDGE + dip_length]
-    supply = f"pwl(0 0 {ramp} {vdd} {edges[0]} {vdd} {edges[1]} {level} {edges[2]} {level} {edges[3]} {vdd})"
-    data, ready, reset, cal = record(env, folder, "supply_dip", vdd, temp, supply, edges[3] + RECORD_TAIL)
-    t, vref = data["scale"], data["v(vref)"]
-    falls = ready[1][(ready[1] >= edges[0]) & (ready[1] <= edges[3])]
-    if not falls.size:
-        raise BenchError("READY does not fall in the dip")
-    if not ready[0].size or ready[0][-1] < edges[3]:
-        raise BenchError("READY does not rise again after the dip")
-    reset_falls = reset[1][(reset[1] >= edges[0]) & (reset[1] <= edges[3])]
-    if not reset_falls.size:
-        raise BenchError("RST_N does not fall in the dip")
-
-    before = measure.mean_window(t, vref, edges[0] - SETTLE_WINDOW, edges[0])
-    start, stop = t[-1] - SETTLE_WINDOW, t[-1]
-    after = measure.mean_window(t, vref, start, stop)
-    _, peak = measure.window_peak(t, vref, falls[0], ready[0][-1])
-
-    # the settling clock restarts when the supply passes 1.62 V on its way back
-    later = t >= edges[0]
-    return {
-        "vref_before_v": before,
-        "code_before": code_in(data, vdd, edges[0] - SETTLE_WINDOW, edges[0]),
-        "ready_fall_us": (falls[0] - edges[0]) * 1e6,
-        "reset_fall_supply_v": pin_at(data, reset_falls[0]),
-        "t_ready_us": measure.ready_time_us(t[later], data["v(sup)"][later], data["v(ready)"][later], vref[later],
-                                            supply_level=1.62, tolerance=0.005, final_window=SETTLE_WINDOW),
-        "vref_v": after,
-        "vref_shift_pct": abs(after - before) / before * 100,
         "vref_peak_v": peak,
-        "overshoot_mv": (peak - after) * 1e3,
+        "vref_peak_supply_v": pin_at(data, peak_time),
         "code": code_in(data, vdd, start, stop),
     }
+
+
+def dips(env, folder, vdd, temp, level):
+    # a dip straight back, then one held at the bottom, each once READY is up
+    first = FIRST_DIP
+    second = first + 2 * DIP_EDGE + DIP_RECOVERY
+    stop = second + 2 * DIP_EDGE + DIP_HOLD + DIP_RECOVERY + SETTLE_WINDOW
+    points = [(0, 0), (RAMP, vdd),
+              (first, vdd), (first + DIP_EDGE, level), (first + 2 * DIP_EDGE, vdd),
+              (second, vdd), (second + DIP_EDGE, level), (second + DIP_EDGE + DIP_HOLD, level),
+              (second + 2 * DIP_EDGE + DIP_HOLD, vdd)]
+    supply = "pwl(" + " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points) + ")"
+    data, ready, reset, _ = record(env, folder, "dip", vdd, temp, supply, stop)
+    t, vref = data["scale"], data["v(vref)"]
+    ready_level = data["v(ready)"] > 0.5 * vdd
+
+    for name, start in [("first", first), ("second", second)]:
+        if not ready_level[np.searchsorted(t, start)]:
+            raise BenchError(f"READY is not up when the {name} dip starts")
+    if not ready_level[-1]:
+        raise BenchError("READY is not back at the end of the record")
+
+    # the final value comes after the second dip, once READY is back and Vref has settled
+    later = t >= second
+    start, end = t[-1] - SETTLE_WINDOW, t[-1]
+    final = measure.mean_window(t, vref, start, end)
+    settle = measure.ready_time_us(t[later], data["v(sup)"][later], data["v(ready)"][later], vref[later],
+                                   supply_level=1.62, tolerance=0.005, final_window=SETTLE_WINDOW)
+    figures = {
+        "vref_before_v": measure.mean_window(t, vref, first - SETTLE_WINDOW, first),
+        "code_before": code_in(data, vdd, first - SETTLE_WINDOW, first),
+        "vref_peak_v": measure.window_peak(t, vref, first, end)[1],
+        "ready_false_us": measure.ready_false_us(t, data["v(ready)"], np.full_like(t, vdd), vref, final,
+                                                 tolerance=0.005, t_start=first),
+    }
+    # when Vref leaves its band and READY and RST_N fall in each dip, where they do
+    for name, begin, finish in [("first", first, second), ("second", second, end)]:
+        inside = (t >= begin) & (t < finish)
+        outside = np.flatnonzero(inside & (np.abs(vref - final) > 0.005 * final))
+        if outside.size:
+            figures[f"{name}_vref_out_us"] = (t[outside[0]] - begin) * 1e6
+        for signal, edges in [("ready", ready[1]), ("reset", reset[1])]:
+            falls = edges[(edges >= begin) & (edges < finish)]
+            if falls.size:
+                figures[f"{name}_{signal}_fall_us"] = (falls[0] - begin) * 1e6
+    figures.update({
+        "t_ready_us": settle,
+        "vref_v": final,
+        "code": code_in(data, vdd, start, end),
+    })
+    return figures
 
 
 def arguments():
     parser = argparse.ArgumentParser(description="crown-trim power-up with the SAR in co-simulation")
     parser.add_argument("--ramp", type=float, help="record a power-up from a supply ramp of this many seconds")
-    parser.add_argument("--dip", type=float, help="record a supply dip to this many volts after READY")
-    parser.add_argument("--dip-start", type=float, default=90e-6, help="start of the dip in seconds")
-    parser.add_argument("--dip-length", type=float, default=10e-6, help="time at the dip level in seconds")
+    parser.add_argument("--dip", type=float, help="two supply dips to this many volts after READY, the second held")
     return parser.parse_args()
 
 
@@ -280,8 +299,7 @@ def main():
 
     # records outside sign-off
     if options.dip is not None:
-        print_figures(supply_dip(env, folder, vdd, temp, options.ramp or RAMP, options.dip,
-                                 options.dip_start, options.dip_length))
+        print_figures(dips(env, folder, vdd, temp, options.dip))
         return
     if options.ramp is not None:
         print_figures(slow_ramp(env, folder, vdd, temp, options.ramp))

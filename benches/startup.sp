@@ -20,5 +20,6 @@ tran 1u 1.2m 0 2u uic
 meas tran vdd_end find v(vdd) at=1.2m
 meas tran vref_mid find v(vref) at=1.1m
 meas tran vref_v find v(vref) at=1.2m
+meas tran vref_peak_v max v(vref) from=0 to=1.2m
 .endc
 .end
