@@ -164,8 +164,11 @@ Core flag high with the core off on a fast ramp
 
 Vref overshoot after a supply dip
   During a dip to 1.2 V the loop drives PGATE low, and when the supply returns the mirrors run fully on
-  for about 5 us and Vref rises to about 1.7 V at tt while READY is low. This is not fixed; it is
-  recorded by ``make supply-dip``.
+  for about 5 us, so Vref rose to about 1.7 V at tt. The same happened on a 1 ms ramp at ss_cold, where
+  Vref reached 1.305 V before RST_N was released. A dip back within 1 us passes before the supply flag
+  can see it, so a flag alone cannot stop this. The amplifier's output cell now floors PGATE near a
+  replica of the mirrors, and a shunt in the filter holds the pin at VSS until about 9 us after both
+  flags are good again (``dip`` and ``startup``, rows dip_vref_peak and vref_peak).
 
 Emitters cut off by a removed wire load
   Taking the wire-load capacitor Cw4 out of the drawn ``ct_core`` also removed the wire from the eight Q2
@@ -264,3 +267,33 @@ Residual offset above half a step
   each part's own. In those 30 seeds the search, run on the DC balance of each code, always ended on the
   nearest code, so the DAC's own mismatch was not the cause, and at 85 C the leakage into the held PGATE
   (above) added to it.
+
+Gate floor too close to the running level
+  The replica that sets the floor on PGATE must stay below PGATE's running level at every corner and
+  still catch a falling gate early. It is a 0.6/20 um copy of the mirrors at 0.25 uA, whose gate sits
+  50 to 250 mV below PGATE over the corners.
+
+Leakage of the floor switch onto the held gate
+  The device that lifts PGATE at the floor sits on the gate that is held during the search. It is 1 um
+  long so that its leakage does not move the held gate.
+
+Second stage of the supply comparator moving its threshold
+  A stronger pfet second stage pulled SUPPLY_LOW up before the pair had balanced and moved the release.
+  The stage (MSF) was cut to a width over length of 1/4, and it now scales with the loads, 0.84/4 um
+  against 0.42/8 um.
+
+Filter of 200 kohm
+  The pin's filter was once enlarged to two sections of 20 and 180 kohm, which delayed Vref's move in a
+  dip enough for READY to fall in time. It departs from the filter of the specification (10 kohm and
+  10 pF) and slows the pin's recovery, so the filter is back to one section, and the supply flag was made
+  faster instead (below).
+
+Supply flag too slow for READY
+  With the specification's filter Vref left its 0.5 percent band 0.33 us into a 1 us dip to 1.2 V at
+  ff_hot, while RST_N fell only at 0.86 us, so READY stayed high for 0.53 us against 0.5 us. The delay
+  was the pole of the comparator's 0.5/16 um mirror loads at 0.5 uA. Doubling the tail current alone gave
+  0.72 us, but moved the release at ss_cold from about 1.53 to 1.576 V, because the long loads then ran
+  at a higher gate voltage. A larger feed-forward capacitor to VE2 (12 and 14 um square) was faster, but
+  a supply step from 1.98 to 1.62 V then tripped RST_N at tt and ss_cold. The tail is now 1 uA and the
+  loads 0.42/8 um, with the second stage scaled to keep the balance point, and RST_N falls 0.71 us into
+  the dip at ff_hot with the release unmoved.

@@ -64,15 +64,16 @@ own mismatch draw} 3830 90 0 0 0.2 0.2 {}
 T {VE2 passes VE1 once the branch current reaches dVBE/RP,
 so the trip point depends only on VBE, dVBE and unit ratios.} 2700 380 0 0 0.25 0.25 {}
 T {estimated wiring} 3270 660 0 0 0.2 0.2 {}
-T {0.5/16 loads keep their
-mismatch under half
-of the pair's} 3980 -455 0 0 0.2 0.2 {}
+T {0.42/8 loads, short
+enough that the mirror
+pole passes a 1 us dip} 3980 -455 0 0 0.2 0.2 {}
 T {matched to MSL1} 4530 -455 0 0 0.2 0.2 {}
 T {standard nfet, four 8/4
 units a side, 0.45 mV sigma} 3960 -75 0 0 0.2 0.2 {}
 T {SY rises once
 VE2 passes VE1} 4570 -75 0 0 0.2 0.2 {}
-T {8 units, about 0.5 uA} 4365 230 0 0 0.2 0.2 {}
+T {8 units of 0.35/20,
+about 1 uA} 4365 230 0 0 0.2 0.2 {}
 T {The tail is a resistor so that the pair runs from the first volt of supply.
 An IBIAS tail, switched on at 0.85 V, pulled channel charge out of SY
 and lifted it for half a microsecond.} 3960 380 0 0 0.2 0.2 {}
@@ -576,8 +577,8 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 3600 570 1 0 {name=l71 sig_type=std_logic lab=VE2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 -480 0 1 {name=MSL1
-W=0.5
-L=16
+W=0.42
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -590,8 +591,8 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 4180 -480 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 -480 0 0 {name=MSL2
-W=0.5
-L=16
+W=0.42
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -637,7 +638,7 @@ C {devices/lab_pin.sym} 4560 -100 0 1 {name=l78 sig_type=std_logic lab=VE1}
 C {devices/lab_pin.sym} 4520 -100 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4350 80 3 0 {name=l80 sig_type=std_logic lab=ST}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4350 200 0 0 {name=RT[7:0]
-L=40
+L=20
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -844,7 +845,7 @@ C {devices/lab_pin.sym} 2360 300 0 1 {name=l1003 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3950 -620 0 0 {name=CFF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3950 -590 3 0 {name=l1004 sig_type=std_logic lab=VE2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4880 -560 0 0 {name=MSF
-W=1
+W=0.84
 L=4
 nf=1
 mult=1
