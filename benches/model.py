@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import re
 import sys
 from pathlib import Path
@@ -21,18 +22,18 @@ SEED_SWEEP = f"dc temp -40 85 {SEED_STEP:g}"
 NOMINAL_SWEEP = f"dc temp {ct.NOMINAL_TEMP:g} {ct.NOMINAL_TEMP:g} 1"
 LOOP_GAIN = 1e5
 GATE_BELOW_SUPPLY = 1.25
-# Q1's current at 27 C, forced on one unit in proportion to absolute temperature as the core runs it
-EMITTER_CURRENT = 2.5e-6
 UNIT_VOLTS = 0.1
 DRAIN_STEP = 0.1
 # gate loop of the mirror fixtures, in volts per uA of error
 GATE_GAIN = 100.0
 FIXTURE_CODES = (15, 16, 17)
 MIDDLE_CODE = 16
-# each bit alone, against code 0, at the ends of the range only, because every code costs a new balance
+# each bit alone, against code 0, at three temperatures only, because every code costs a new balance
 STEP_CODES = (0, 1, 2, 4, 8)
-STEP_SWEEP = "dc temp -40 85 125"
+STEP_SWEEP = "dc temp -40 85 62.5"
 REPLICAS = 40
+# each copy of the forcing amplifier costs as much as the rest of a replica, so fewer are drawn
+FORCING_REPLICAS = 20
 AMPLIFIERS = 30
 # past the eighth, a shape of the seeded amplifiers carries under 1e-4 of their variance
 AMPLIFIER_SHAPES = 8
@@ -46,12 +47,37 @@ PIN_LOAD = "2p"
 STRINGS = {"r1": ("VB", "VE"), "r3a": ("VA", "VSS"), "r3b": ("VB", "VSS"), "r2": ("VOUT", "VSS")}
 MIRRORS = {"d1": "VA", "d2": "VB", "d3": "VOUT"}
 EMITTERS = {"q1": "VA", "q2": "VE"}
-# every device on these nodes must belong to a group above, since the model has an equation for no other
-MODELLED_NODES = ("VA", "VB", "VE", "VOUT")
+# the correction's groups, by the node that each feeds
+CORRECTION_MIRRORS = {"mq": "VQ"}
+CORRECTION_EMITTERS = {"q3": "VQ"}
+CORRECTION_STRINGS = {"r4": ("VC", "VQ")}
+SINKS = {"mna": "VA", "mnb": "VB", "mnq": "VQ"}
+CORRECTION_NODES = ("VC", "VQ")
+# gate and drain of each group of the copy chain, the inner nodes by their role
+COPIES = {"mc": ("CGATE", "VC"), "md": ("CGATE", "SINK"), "mn0": ("SINK", "SINK"), "mna": ("SINK", "VA"),
+          "mnb": ("SINK", "VB"), "mnq": ("SINK", "VQ")}
+IDEAL_COPIES = ct.Copies(1.0, 1.0, 1.0, 1.0, ct.Drift(0.0), ct.Drift(0.0), ct.Drift(0.0))
+BIASED = ("PGATE", "VA", "VB", "VE", "VOUT", "VQ")
+DEVICE_PROBES = ["v(qlow)", "v(qhigh)", "i(vqlow)", "i(vqhigh)", "i(vunit)"]
+# copies of the chain in the forcing fixture, each a group, a tag, its gate and its drain against the diode's node
+HELD_COPIES = [("mc", "ce", "CGATE", 0.0), ("md", "de", "CGATE", 0.0), ("mn0", "n0e", "SINK", 0.0),
+               ("mna", "mnae", "SINK", 0.0), ("mnb", "mnbe", "SINK", 0.0), ("mnq", "mnqe", "SINK", 0.0),
+               ("md", "dlow", "CGATE", -DRAIN_STEP), ("md", "dhigh", "CGATE", DRAIN_STEP),
+               ("mna", "nlow", "SINK", -DRAIN_STEP), ("mna", "nhigh", "SINK", DRAIN_STEP)]
+FORCING_PROBES = ["v(offset)", "v(sink)", "v(cgate)", "i(vfq)"] + [f"i(v{tag})" for _, tag, _, _ in HELD_COPIES] \
+    + [f"i(v{name}d)" for name in SINKS]
+SUPPLIES = ("VDD", "VSS")
+# every device on these nodes must belong to a group above, or be the forcing amplifier's gate, since the
+# model has an equation for no other
+MODELLED_NODES = ("VA", "VB", "VE", "VOUT", "VC", "VQ")
 CORE_PROBES = ["v(va)", "v(vb)", "v(vout)", "v(pg)"]
 OFFSET_RANGE = 50e-3
 # the default reltol of 1e-3 leaves VOUT of the core uncertain by 0.4 mV, a quarter of the agreement row
 TOLERANCE = ".option reltol=1e-5"
+# Some seeded amplifiers find no operating point at -40 C from scratch, and the transient that ngspice then
+# falls back on leaves latches undefined. Every amplifier fixture therefore sweeps from 85 C down and puts
+# 10 pS from each node to ground, which moves the offset by under 3 uV, within the solver's tolerance.
+SHUNT = ".option rshunt=1e11"
 # an operating point that gmin stepping gives up on but true gmin or source stepping then finds is kept,
 # because the fixtures' results are checked against their running point
 FAILURES = [pattern for pattern in powerup.FAILURES if "gmin" not in pattern]
@@ -75,33 +101,73 @@ def cells(env, header=None):
 
 
 def core_groups(path):
+    """Devices of ct_core in the groups that the model describes. A core with the correction also has its
+    copy chain and, under "forcing", every other device of the cell that is not a dummy."""
     ports, devices = netlist.read_subckt(path, "ct_core")
+    corrected = bool(netlist.on_nodes(devices, CORRECTION_NODES))
     mirrors = netlist.mirror_groups(devices, "PGATE", "VDD")
     emitters = netlist.emitter_groups(devices)
-    strings = netlist.resistor_strings(devices, ports, {top for top, _ in STRINGS.values()})
-    groups = {}
-    for name, node in MIRRORS.items():
-        groups[name] = mirrors.get(node)
-    for name, node in EMITTERS.items():
-        groups[name] = emitters.get(node)
-    for name, ends in STRINGS.items():
-        groups[name] = strings.get(ends)
-    missing = [name for name, devices in groups.items() if not devices]
+    tops = {top for top, _ in list(STRINGS.values()) + list(CORRECTION_STRINGS.values())}
+    strings = netlist.resistor_strings(devices, ports, tops)
+    named = [(MIRRORS, mirrors), (EMITTERS, emitters), (STRINGS, strings)]
+    if corrected:
+        named += [(CORRECTION_MIRRORS, mirrors), (CORRECTION_EMITTERS, emitters), (CORRECTION_STRINGS, strings)]
+    groups = {name: found.get(node) for table, found in named for name, node in table.items()}
+    if corrected:
+        groups.update(copy_groups(devices))
+    missing = [name for name, group in groups.items() if not group]
     if missing:
         raise BenchError(f"ct_core has no {', '.join(missing)} in {path}")
 
     known = {id(device) for group in groups.values() for device in group}
-    others = [device.name for device in netlist.on_nodes(devices, MODELLED_NODES) if id(device) not in known]
+    if corrected:
+        chain = {id(device) for name in ("mc", "md", "mn0") for device in groups[name]}
+        groups["forcing"] = [device for device in devices if (id(device) not in known or id(device) in chain)
+                             and not netlist.is_dummy(device, SUPPLIES)]
+        inputs = [node for node in ("VA", "VC") if not any(
+            netlist.is_mos(device) and device.nodes[1].upper() == node for device in groups["forcing"])]
+        if inputs:
+            raise BenchError(f"ct_core has no forcing amplifier input on {', '.join(inputs)}")
+    gates = {id(device) for device in groups.get("forcing", []) if netlist.gate_only(device, MODELLED_NODES)}
+    others = [device.name for device in netlist.on_nodes(devices, MODELLED_NODES)
+              if id(device) not in known and id(device) not in gates]
     if others:
         raise BenchError(f"ct_core has {', '.join(others)} on {', '.join(MODELLED_NODES)}, which the model "
                          f"does not describe")
     return groups
 
 
+def copy_groups(devices):
+    """MC, the pfets that feed VC, MD on their gate, the diode MN0 that MD feeds, and the sinks on MN0's gate."""
+    feeds = [device for device in devices if netlist.is_mos(device) and "VC" in netlist.channel(device)
+             and "pfet" in device.model.lower()]
+    gates = {device.nodes[1].upper() for device in feeds}
+    if len(gates) != 1:
+        raise BenchError(f"VC is fed by pfets on {len(gates)} gates, where the model knows one (MC)")
+    gate = gates.pop()
+    pfets = netlist.mirror_groups([device for device in devices if "pfet" in device.model.lower()], gate, "VDD")
+    groups = {"mc": pfets.pop("VC")}
+    if len(pfets) != 1:
+        raise BenchError(f"MC's gate {gate} drives pfets on {', '.join(sorted(pfets)) or 'no node'}, where the "
+                         f"model knows one (MD)")
+    sink, groups["md"] = pfets.popitem()
+    nfets = netlist.mirror_groups([device for device in devices if "nfet" in device.model.lower()], sink, "VSS")
+    groups["mn0"] = nfets.get(sink)
+    groups.update({name: nfets.get(node) for name, node in SINKS.items()})
+    return groups
+
+
+def copy_nodes(groups):
+    """The gate of MC and MD, and the diode's node, by their names in the netlist."""
+    return {"CGATE": groups["mc"][0].nodes[1].upper(), "SINK": groups["mn0"][0].nodes[1].upper()}
+
+
 def core_units(groups):
     """Units in each pnp group and resistor string, every pnp one unit and every resistor another."""
-    units = {name: netlist.unit_count(groups[name], name) for name in list(EMITTERS) + list(STRINGS)}
-    for kind in [EMITTERS, STRINGS]:
+    emitters = [name for name in list(EMITTERS) + list(CORRECTION_EMITTERS) if name in groups]
+    strings = [name for name in list(STRINGS) + list(CORRECTION_STRINGS) if name in groups]
+    units = {name: netlist.unit_count(groups[name], name) for name in emitters + strings}
+    for kind in [emitters, strings]:
         shapes = {netlist.unit(groups[name][0]) for name in kind}
         if len(shapes) != 1:
             raise BenchError(f"{', '.join(kind)} are not built from one unit: {sorted(shapes)}")
@@ -156,35 +222,33 @@ def following(temps, values):
     return f"pwl(temper, {points})"
 
 
-def proportional(current):
-    """A current in proportion to absolute temperature, current at 27 C."""
-    return f"{current:.9g}*(temper + {ct.KELVIN:g})/{ct.NOMINAL_TEMP + ct.KELVIN:g}"
-
-
 # device fixtures
 
 def devices_deck(env, groups, units):
-    """One pnp unit at Q1's current and at a Q2 unit's, and one resistor unit, over temperature."""
+    """One pnp unit at Q1's current and at a Q2 unit's, and one resistor unit, over temperature.
+
+    Q1 runs at VT ln(Q2/Q1 units) over R1, so the emitter currents follow the unit's own current in the deck.
+    """
     lines = ["* crown-trim pnp and resistor units over temperature"] + cells(env)
-    pnp = groups["q1"][:1]
-    low = EMITTER_CURRENT * units["q1"] / units["q2"]
-    for level, current in [("qlow", low), ("qhigh", EMITTER_CURRENT)]:
-        lines.append(f"b{level} 0 {level} i = {proportional(current)}")
-        lines += renamed(pnp, level, {"VSS": "0", EMITTERS["q1"]: level})
     resistor = groups["r1"][0]
     lines += [f"vunit unit 0 {UNIT_VOLTS}", resistor.line("unit", ["unit", "0"] + ["0"] * (len(resistor.nodes) - 2))]
-    probes = ["v(qlow)", "v(qhigh)", "i(vunit)"]
-    return "\n".join(lines + control(["save " + " ".join(probes), SWEEP, "wrdata devices.txt " + " ".join(probes)])) \
-        + "\n", low
+    ptat = (f"{math.log(units['q2'] / units['q1']) * ct.BOLTZMANN / ct.CHARGE:.9g}*(temper + {ct.KELVIN:g})"
+            f"*abs(i(vunit))/{units['r1'] * UNIT_VOLTS:.9g}")
+    pnp = groups["q1"][:1]
+    for level, share in [("qlow", units["q1"] / units["q2"]), ("qhigh", 1.0)]:
+        lines += [f"b{level} 0 {level}_s i = {share:.9g}*{ptat}", f"v{level} {level}_s {level} 0"]
+        lines += renamed(pnp, level, {"VSS": "0", EMITTERS["q1"]: level})
+    return "\n".join(lines + control(["save " + " ".join(DEVICE_PROBES), SWEEP,
+                                      "wrdata devices.txt " + " ".join(DEVICE_PROBES)])) + "\n"
 
 
-def read_devices(folder, low):
-    data = measure.read_wrdata(folder / "devices.txt", ["v(qlow)", "v(qhigh)", "i(vunit)"])
+def read_devices(folder):
+    data = measure.read_wrdata(folder / "devices.txt", DEVICE_PROBES)
     temps = data["scale"]
-    ratio = (temps + ct.KELVIN) / (ct.NOMINAL_TEMP + ct.KELVIN)
-    pnp = ct.Pnp.fit(temps, low * ratio, data["v(qlow)"], EMITTER_CURRENT * ratio, data["v(qhigh)"])
-    error = max(np.abs(pnp.vbe(low * ratio, temps) - data["v(qlow)"]).max(),
-                np.abs(pnp.vbe(EMITTER_CURRENT * ratio, temps) - data["v(qhigh)"]).max())
+    low, high = data["i(vqlow)"], data["i(vqhigh)"]
+    pnp = ct.Pnp.fit(temps, low, data["v(qlow)"], high, data["v(qhigh)"])
+    error = max(np.abs(pnp.vbe(low, temps) - data["v(qlow)"]).max(),
+                np.abs(pnp.vbe(high, temps) - data["v(qhigh)"]).max())
     ohms = UNIT_VOLTS / np.abs(data["i(vunit)"])
     resistor = ct.Drift.fit(temps, ohms)
     return pnp, resistor, error, np.abs(resistor.at(temps) / ohms - 1).max()
@@ -199,32 +263,38 @@ def gate_loop(tag, vdd, drain, target):
 
 
 def mirror_copy(groups, name, tag, drain):
-    node = MIRRORS[name]
+    node = {**MIRRORS, **CORRECTION_MIRRORS}[name]
     return [f"v{tag} {tag}_d {drain} 0"] + renamed(groups[name], tag, {"VDD": "vdd", "PGATE": "pg", node: f"{tag}_d"})
 
 
+def mirror_names(groups):
+    return ["d1", "d3"] + [name for name in CORRECTION_MIRRORS if name in groups]
+
+
 def mirrors_deck(env, vdd, groups, current, drain):
-    """M1, M2 and M3 at 27 C on one gate, all drains at VB, with M2 at the core's current."""
+    """M2 and its copies at 27 C on one gate, all drains at VB, with M2 at the core's current."""
     lines = ["* crown-trim mirrors at 27 C"] + cells(env) + [f"vdd vdd 0 {vdd}", f"vdrain drain 0 {drain:.9g}"]
     lines += gate_loop("m2", vdd, "drain", f"{current * 1e6:.9g}")
     lines += renamed(groups["d2"], "m2", {"VDD": "vdd", "PGATE": "pg", MIRRORS["d2"]: "m2_d"})
-    lines += mirror_copy(groups, "d1", "m1", "drain") + mirror_copy(groups, "d3", "m3", "drain")
-    probes = ["i(vm1)", "i(vm2)", "i(vm3)", "v(pg)"]
+    for name in mirror_names(groups):
+        lines += mirror_copy(groups, name, f"c{name}", "drain")
+    probes = ["i(vm2)"] + [f"i(vc{name})" for name in mirror_names(groups)]
     return "\n".join(lines + control(["save " + " ".join(probes), NOMINAL_SWEEP,
                                       "wrdata mirrors.txt " + " ".join(probes)])) + "\n"
 
 
-def read_mirrors(folder, current):
-    data = measure.read_wrdata(folder / "mirrors.txt", ["i(vm1)", "i(vm2)", "i(vm3)", "v(pg)"])
+def read_mirrors(folder, current, names):
+    """Each copy's current for each unit of M2's."""
+    data = measure.read_wrdata(folder / "mirrors.txt", ["i(vm2)"] + [f"i(vc{name})" for name in names])
     if data["scale"].size != 1 or abs(data["scale"][0] - ct.NOMINAL_TEMP) > 1e-9:
         raise BenchError(f"the mirror fixture ran at {data['scale']} C, not at 27 C alone")
     reference = float(data["i(vm2)"][0])
     if abs(reference / current - 1) > 1e-3:
         raise BenchError(f"the mirror fixture holds M2 at {reference:.4g} A against {current:.4g} A")
-    return float(data["i(vm1)"][0]) / reference, float(data["i(vm3)"][0]) / reference
+    return {name: float(data[f"i(vc{name})"][0]) / reference for name in names}
 
 
-def gate_deck(env, vdd, groups, temps, point):
+def gate_deck(env, vdd, groups, temps, point, output="gate"):
     """M2 at the model's current and VB over temperature, which gives PGATE, and two more copies a drain
     step below and above VB, which give the mirrors' output conductance."""
     lines = ["* crown-trim mirror gate over temperature"] + cells(env) + [f"vdd vdd 0 {vdd}"]
@@ -236,12 +306,12 @@ def gate_deck(env, vdd, groups, temps, point):
         lines.append(f"b{tag} {tag} 0 v = {following(temps, point.vb + step)}")
         lines += mirror_copy(groups, "d2", f"m{tag}", tag)
     probes = ["v(pg)", "i(vm2)", "i(vmlow)", "i(vmhigh)"]
-    return "\n".join(lines + control(["save " + " ".join(probes), SWEEP, "wrdata gate.txt " + " ".join(probes)])) \
-        + "\n"
+    return "\n".join(lines + control(["save " + " ".join(probes), SWEEP,
+                                      f"wrdata {output}.txt " + " ".join(probes)])) + "\n"
 
 
-def read_gate(folder, temps, point):
-    data = measure.read_wrdata(folder / "gate.txt", ["v(pg)", "i(vm2)", "i(vmlow)", "i(vmhigh)"])
+def read_gate(folder, temps, point, output="gate"):
+    data = measure.read_wrdata(folder / f"{output}.txt", ["v(pg)", "i(vm2)", "i(vmlow)", "i(vmhigh)"])
     same_temperatures(data, temps, "gate")
     if np.abs(data["i(vm2)"] / point.current - 1).max() > 1e-3:
         raise BenchError("the gate fixture does not hold M2 at the model's current")
@@ -256,36 +326,142 @@ def same_temperatures(data, temps, name):
         raise BenchError(f"{name} has other temperatures than the model")
 
 
-def core_model(folder, env, vdd, groups, units, temps):
-    """The core from its device fixtures, and the gate voltage that carries its current."""
-    deck, low = devices_deck(env, groups, units)
-    run(folder, "devices", deck)
-    pnp, resistor, pnp_error, resistor_error = read_devices(folder, low)
+# the forcing amplifier and the copy chain
 
-    # M2's current at zero offset does not depend on M3 or on the drains, so a first core with ideal
-    # mirrors places the mirror fixture, and M1's ratio then moves it by a few parts in 1e4
-    ideal = ct.Mirrors(1.0, 1.0, ct.Drift(0.0))
-    first = ct.solve_core(ct.Core(pnp, resistor, units, ideal), ct.NOMINAL_TEMP)
-    run(folder, "mirrors", mirrors_deck(env, vdd, groups, float(first.current), float(first.vb)))
-    m1, m3 = read_mirrors(folder, float(first.current))
-    point = ct.solve_core(ct.Core(pnp, resistor, units, ct.Mirrors(m1, m3, ct.Drift(0.0))), temps)
-    run(folder, "gate", gate_deck(env, vdd, groups, temps, point))
-    pgate, conductance = read_gate(folder, temps, point)
-    core = ct.Core(pnp, resistor, units, ct.Mirrors(m1, m3, conductance))
-    fits = {"pnp_fit_error_uv": pnp_error * 1e6, "resistor_fit_error_ppm": resistor_error * 1e6}
-    return core, pgate, fits
+def held_copy(groups, name, tag, gate, level):
+    """A copy of a group with its gate on gate and its drain held at level through an ammeter v{tag}."""
+    roles = copy_nodes(groups)
+    gate_node, drain_node = (roles.get(node, node) for node in COPIES[name])
+    mapping = {"VDD": "vdd", "VSS": "0", gate_node: gate, drain_node: f"{tag}_d"}
+    if gate_node == drain_node:
+        del mapping[gate_node]
+        mapping[drain_node] = f"{tag}_d"
+    return [f"bh{tag} {tag}_h 0 v = {level}", f"v{tag} {tag}_d {tag}_h 0"] + renamed(groups[name], tag, mapping)
 
 
-def core_deck(env, vdd):
-    """The whole core on an ideal loop, only to compare with the model."""
-    lines = ["* crown-trim core on an ideal loop, swept over temperature"] + cells(env)
-    lines += [f"vdd vdd 0 {vdd}", "xcore vdd 0 pg va vb vout ct_core"] + ideal_loop(vdd)
-    steps = ["save " + " ".join(CORE_PROBES), SWEEP, "wrdata core.txt " + " ".join(CORE_PROBES)]
+def forcing_copy(groups, tag, shared):
+    """The forcing amplifier with MC, MD, MN0 and R4; the core's nodes on the shared nets."""
+    return renamed(groups["forcing"] + groups["r4"], tag, {"VDD": "vdd", "VSS": "0", **shared})
+
+
+def inner(tag, groups, name):
+    """The net of a copy's inner node, as ngspice names it."""
+    return f"{tag}_{copy_nodes(groups)[name] if name in ('CGATE', 'SINK') else name}".lower()
+
+
+def bias_sources(temps, nodes):
+    return [f"b{name.lower()} bias_{name.lower()} 0 v = {following(temps, nodes[name])}" for name in BIASED]
+
+
+def forcing_deck(env, vdd, groups, temps, nodes):
+    """The forcing amplifier alone on the model's VA, gate and VQ, over temperature and at 27 C.
+
+    Copies of the chain on its gates give each ratio with the drains on the diode's node, the output
+    conductances a drain step either side of it, and the sinks' currents at the model's drains.
+    """
+    lines = ["* crown-trim forcing amplifier and copy chain"] + cells(env) + [f"vdd vdd 0 {vdd}"]
+    lines += bias_sources(temps, nodes)
+    shared = {name: f"bias_{name.lower()}" for name in BIASED}
+    shared["VQ"] = "f_q"
+    lines += ["vfq f_q bias_vq 0"] + forcing_copy(groups, "f", shared)
+    cgate, sink = inner("f", groups, "CGATE"), inner("f", groups, "SINK")
+    gates = {"CGATE": cgate, "SINK": sink}
+    for name, tag, gate, step in HELD_COPIES:
+        lines += held_copy(groups, name, tag, gates[gate], f"v({sink}) {step:+g}")
+    for name, node in SINKS.items():
+        lines += held_copy(groups, name, f"{name}d", sink, f"v(bias_{node.lower()})")
+    lines += [f"boffset offset 0 v = v({inner('f', groups, 'VC')}) - v(bias_va)", f"bsink sink 0 v = v({sink})",
+              f"bcgate cgate 0 v = v({cgate})"]
+    probes = " ".join(FORCING_PROBES)
+    steps = [f"save {probes}", SWEEP, f"wrdata forcing.txt {probes}", NOMINAL_SWEEP, f"wrdata forcing_27c.txt {probes}"]
     return "\n".join(lines + control(steps)) + "\n"
 
 
-def read_core(folder, temps):
-    data = measure.read_wrdata(folder / "core.txt", CORE_PROBES)
+def read_forcing(folder, temps, model_current):
+    """The forcing amplifier's offset, the chain's ratios at 27 C and its conductances over temperature, the
+    gate of MC and MD, and the sinks' gains at the model's drains."""
+    data = measure.read_wrdata(folder / "forcing.txt", FORCING_PROBES)
+    same_temperatures(data, temps, "the forcing fixture")
+    nominal = measure.read_wrdata(folder / "forcing_27c.txt", FORCING_PROBES)
+    if nominal["scale"].size != 1 or abs(nominal["scale"][0] - ct.NOMINAL_TEMP) > 1e-9:
+        raise BenchError(f"the forcing fixture's second run is at {nominal['scale']} C, not at 27 C alone")
+    current = data["i(vfq)"]
+    if np.any(current <= 0) or np.abs(current / model_current - 1).max() > 0.2:
+        raise BenchError("the forcing fixture's R4 current is far from the model's, so it is not running")
+    if np.abs(data["v(offset)"]).max() > OFFSET_RANGE:
+        raise BenchError(f"the forcing amplifier is {np.abs(data['v(offset)']).max() * 1e3:.3g} mV off")
+
+    def ratio(top, bottom):
+        return float(np.abs(nominal[f"i(v{top})"][0] / nominal[f"i(v{bottom})"][0]))
+
+    def conductance(low, high, middle, sign):
+        values = sign * (np.abs(data[f"i(v{high})"]) - np.abs(data[f"i(v{low})"])) / (2 * DRAIN_STEP)
+        if np.any(values <= 0):
+            raise BenchError(f"the copies {low} and {high} give more current with less drain voltage")
+        return ct.Drift.fit(temps, values / np.abs(data[f"i(v{middle})"]))
+
+    copies = ct.Copies(md=ratio("de", "ce"), mna=ratio("mnae", "n0e"), mnb=ratio("mnbe", "n0e"),
+                       mnq=ratio("mnqe", "n0e"), pfet=conductance("dlow", "dhigh", "de", -1),
+                       nfet=conductance("nlow", "nhigh", "mnae", 1), sink=ct.Drift.fit(temps, data["v(sink)"]))
+    direct = np.array([np.abs(data[f"i(v{name}d)"]) / current for name in SINKS])
+    return copies, data["v(offset)"], data["v(cgate)"], direct
+
+
+def core_model(folder, env, vdd, groups, units, temps):
+    """The core from its device fixtures, the gate voltage that carries its current, and the forcing
+    amplifier's gate and diode node for the mismatch copies."""
+    run(folder, "devices", devices_deck(env, groups, units))
+    pnp, resistor, pnp_error, resistor_error = read_devices(folder)
+    fits = {"pnp_fit_error_uv": pnp_error * 1e6, "resistor_fit_error_ppm": resistor_error * 1e6}
+
+    # M2's current at zero offset hardly depends on M3, the drains or the correction, so a first core
+    # with ideal mirrors places the mirror fixture
+    ideal = ct.Mirrors(1.0, 1.0, ct.Drift(0.0))
+    first = ct.solve_core(ct.Core(pnp, resistor, units, ideal), ct.NOMINAL_TEMP)
+    run(folder, "mirrors", mirrors_deck(env, vdd, groups, float(first.current), float(first.vb)))
+    ratios = read_mirrors(folder, float(first.current), mirror_names(groups))
+
+    # ideal copies and no offset then place the gate and forcing fixtures
+    corrected = "forcing" in groups
+    branches = [ct.Correction(ratios["mq"], IDEAL_COPIES, [ct.NOMINAL_TEMP], [0.0])] if corrected else []
+    point = ct.solve_core(ct.Core(pnp, resistor, units, ct.Mirrors(ratios["d1"], ratios["d3"], ct.Drift(0.0)),
+                                  branches), temps)
+    run(folder, "gate", gate_deck(env, vdd, groups, temps, point))
+    pgate, conductance = read_gate(folder, temps, point)
+    mirrors = ct.Mirrors(ratios["d1"], ratios["d3"], conductance)
+    if not corrected:
+        return ct.Core(pnp, resistor, units, mirrors), pgate, fits, {}
+
+    placed = ct.Core(pnp, resistor, units, mirrors, branches)
+    point = ct.solve_core(placed, temps)
+    branch = branches[0].solve(placed, temps, point.va, point.vb, point.current, ct.Mismatch())
+    nodes = bias(temps, point, pgate, branch)
+    run(folder, "forcing", forcing_deck(env, vdd, groups, temps, nodes))
+    copies, offset, cgate, direct = read_forcing(folder, temps, branch.current)
+    correction = ct.Correction(ratios["mq"], copies, temps, offset)
+
+    # the gate again at the corrected core's current, which the copies and the offset move by about 0.2 percent
+    point = ct.solve_core(ct.Core(pnp, resistor, units, mirrors, [correction]), temps)
+    run(folder, "gate_corrected", gate_deck(env, vdd, groups, temps, point, "gate_corrected"))
+    pgate, conductance = read_gate(folder, temps, point, "gate_corrected")
+    core = ct.Core(pnp, resistor, units, ct.Mirrors(ratios["d1"], ratios["d3"], conductance), [correction])
+
+    # the chain's equations against the sinks' currents at the model's drains in the same fixture
+    gains = copies.sinks(temps, nodes["VA"] + offset, (nodes["VA"], nodes["VB"], nodes["VQ"]), ct.Mismatch())
+    fits["copy_fit_error_ppm"] = np.abs(np.array(gains) / direct - 1).max() * 1e6
+    return core, pgate, fits, {"CGATE": cgate, "SINK": copies.sink.at(temps)}
+
+
+def core_deck(env, vdd, probes=CORE_PROBES):
+    """The whole core on an ideal loop, only to compare with the model."""
+    lines = ["* crown-trim core on an ideal loop, swept over temperature"] + cells(env)
+    lines += [f"vdd vdd 0 {vdd}", "xcore vdd 0 pg va vb vout ct_core"] + ideal_loop(vdd)
+    steps = ["save " + " ".join(probes), SWEEP, "wrdata core.txt " + " ".join(probes)]
+    return "\n".join(lines + control(steps)) + "\n"
+
+
+def read_core(folder, temps, probes=CORE_PROBES):
+    data = measure.read_wrdata(folder / "core.txt", probes)
     same_temperatures(data, temps, "the core")
     if np.abs(data["v(vb)"] - data["v(va)"]).max() > 1e-5:
         raise BenchError("the core's ideal loop leaves VA and VB apart")
@@ -303,29 +479,32 @@ def amplifier_deck(env, vdd, code, temps, va, pgate, output, header=None, sweep=
     The core is a table here, because the ideal loop and the amplifier's own self-biased cells in one
     deck defeat the operating point search at ff.
     """
-    lines = [f"* crown-trim amplifier at code {code}, swept over temperature"] + cells(env, header)
+    lines = [f"* crown-trim amplifier at code {code}, swept over temperature"] + cells(env, header) + [SHUNT]
     lines += [f"vdd vdd 0 {vdd}", f"bva va 0 v = {following(temps, va)}", f"bpg pg 0 v = {following(temps, pgate)}"]
     lines += trim_sources("a", code, vdd) + amplifier("a", "va", "pg", trim_nodes("a"))
     lines += ["boffset offset 0 v = v(vb_a) - v(va)"]
-    commands = ["save v(offset)", sweep, f"wrdata {output}.txt v(offset)"]
+    commands = ["save v(offset)", from_hot(sweep), f"wrdata {output}.txt v(offset)"]
     for step in STEP_CODES if steps else ():
         commands += [f"alter vt{bit}_a dc={vdd if step >> bit & 1 else 0}" for bit in range(ct.BITS)]
-        commands += [STEP_SWEEP, f"wrdata {output}_code{step}.txt v(offset)"]
+        commands += [from_hot(STEP_SWEEP), f"wrdata {output}_code{step}.txt v(offset)"]
     return "\n".join(lines + control(commands)) + "\n"
 
 
 def read_steps(folder, name, offset, seed_temps):
     """Each bit's step (V) over the seed temperatures, a row a bit, from its own code against code 0; bit 4
-    from the mid-scale sweep. The ends of the range are interpolated in between."""
-    ends = np.array([seed_temps[0], seed_temps[-1]])
-    codes = {code: read_offset(folder, f"{name}_code{code}", ends) for code in STEP_CODES}
+    from the mid-scale sweep. The step sweep's temperatures are interpolated in between."""
+    points = sweep_temperatures(STEP_SWEEP)
+    codes = {code: read_offset(folder, f"{name}_code{code}", points) for code in STEP_CODES}
     rows = [codes[1 << bit] - codes[0] for bit in range(ct.BITS - 1)]
-    rows.append(np.interp(ends, seed_temps, offset) - codes[0])
-    return np.array([np.interp(seed_temps, ends, row) for row in rows])
+    rows.append(np.interp(points, seed_temps, offset) - codes[0])
+    return np.array([np.interp(seed_temps, points, row) for row in rows])
 
 
 def read_offset(folder, name, temps):
+    """VB - VA at balance over temperature, in rising order whichever way the deck swept."""
     data = measure.read_wrdata(folder / f"{name}.txt", ["v(offset)"])
+    order = np.argsort(data["scale"])
+    data = {key: values[order] for key, values in data.items()}
     same_temperatures(data, temps, name)
     if np.abs(data["v(offset)"]).max() > OFFSET_RANGE:
         raise BenchError(f"{name} is {np.abs(data['v(offset)']).max() * 1e3:.3g} mV off, so it is not running")
@@ -356,58 +535,87 @@ def mismatch_header(env, folder, seed):
 
 # device mismatch over temperature
 
-def bias(temps, point, pgate):
-    """Node voltages and emitter currents of the model's core at zero offset, over temperature."""
-    return {"PGATE": pgate, "VA": point.va, "VB": point.vb, "VE": point.ve, "VOUT": point.vout,
-            "VSS": np.zeros_like(temps), "IQ1": point.q1, "IQ2": point.q2}
+def bias(temps, point, pgate, branch=None, inner=None):
+    """Node voltages and emitter currents of the model's core at zero offset, over temperature, with those of
+    the correction and the forcing amplifier's inner nodes if given."""
+    nodes = {"PGATE": pgate, "VA": point.va, "VB": point.vb, "VE": point.ve, "VOUT": point.vout,
+             "VSS": np.zeros_like(temps), "IQ1": point.q1, "IQ2": point.q2}
+    if branch is not None:
+        nodes.update({"VC": branch.vc, "VQ": branch.vq, "IQ3": branch.q3})
+    nodes.update(inner or {})
+    return nodes
+
+
+def current_groups(groups):
+    """Gate and drain of each group whose error is a current, M1 to M3 and those of the correction."""
+    table = {name: ("PGATE", node) for name, node in {**MIRRORS, **CORRECTION_MIRRORS}.items()}
+    table.update(COPIES)
+    return {name: ends for name, ends in table.items() if name in groups}
 
 
 def elements_deck(env, header, vdd, groups, temps, nodes):
-    """Copies of each mirror, string and pnp group of the core, each copy its own mismatch draw, on the
-    model's operating point over temperature."""
+    """Copies of each mirror, string and pnp group of the core and of the forcing amplifier, each copy its
+    own mismatch draw, on the model's operating point over temperature."""
+    corrected = "forcing" in groups
+    biased = ["PGATE", "VA", "VB", "VE", "VOUT"] + (["VC", "VQ", "CGATE", "SINK"] if corrected else [])
+    roles = copy_nodes(groups) if corrected else {}
     lines = ["* crown-trim core devices over mismatch"] + cells(env, header) + [f"vdd vdd 0 {vdd}"]
-    lines += [f"b{node.lower()} bias_{node.lower()} 0 v = {following(temps, nodes[node])}"
-              for node in ["PGATE", "VA", "VB", "VE", "VOUT"]]
-    shared = {node: f"bias_{node.lower()}" for node in ["VA", "VB", "VE", "VOUT"]}
+    lines += [f"b{node.lower()} bias_{node.lower()} 0 v = {following(temps, nodes[node])}" for node in biased]
+    shared = {node: f"bias_{node.lower()}" for node in biased}
     shared["VSS"] = "0"
-    probes = []
+    strings = {**STRINGS, **(CORRECTION_STRINGS if corrected else {})}
+    emitters = {**EMITTERS, **(CORRECTION_EMITTERS if corrected else {})}
+    probes = ["v(bias_va)"] if corrected else []
     for copy in range(REPLICAS):
-        for name, node in MIRRORS.items():
+        for name, (gate, drain) in current_groups(groups).items():
             tag = f"{name}_{copy}"
-            lines.append(f"v{tag} {tag}_d {shared[node]} 0")
-            lines += renamed(groups[name], tag, {"VDD": "vdd", "PGATE": "bias_pgate", node: f"{tag}_d"})
+            mapping = {"VDD": "vdd", "VSS": "0", roles.get(gate, gate): shared[gate]}
+            mapping[roles.get(drain, drain)] = f"{tag}_d"
+            lines.append(f"v{tag} {tag}_d {shared[drain]} 0")
+            lines += renamed(groups[name], tag, mapping)
             probes.append(f"i(v{tag})")
-        for name, (top, bottom) in STRINGS.items():
+        for name, (top, bottom) in strings.items():
             tag = f"{name}_{copy}"
             lines.append(f"v{tag} {tag}_t {shared[top]} 0")
             lines += renamed(groups[name], tag, {top: f"{tag}_t", bottom: shared[bottom], "VSS": "0"})
             probes.append(f"i(v{tag})")
-        for name, node in EMITTERS.items():
+        for name, node in emitters.items():
             tag = f"{name}_{copy}"
             lines.append(f"b{tag} 0 {tag}_e i = {following(temps, nodes['I' + name.upper()])}")
             lines += renamed(groups[name], tag, {"VSS": "0", node: f"{tag}_e"})
             probes.append(f"v({tag}_e)")
+        if corrected and copy < FORCING_REPLICAS:
+            tag = f"forcing_{copy}"
+            lines += forcing_copy(groups, tag, {node: shared[node] for node in BIASED})
+            probes.append(f"v({inner(tag, groups, 'VC')})")
     steps = ["save " + " ".join(probes), SEED_SWEEP, "wrdata elements.txt " + " ".join(probes)]
     return "\n".join(lines + control(steps)) + "\n", probes
 
 
-def element_errors(data, pnp):
+def element_errors(data, pnp, groups):
     """Relative error of each copy against the mean of the copies, as rows over temperature: the current
-    for mirrors and strings, the saturation current for pnps."""
+    for mirrors and strings, the saturation current for pnps; and the forcing amplifier's offset (V)."""
     temps = data["scale"]
+    corrected = "forcing" in groups
     errors = {}
-    for name in list(MIRRORS) + list(STRINGS):
+    for name in list(current_groups(groups)) + list(STRINGS) + (list(CORRECTION_STRINGS) if corrected else []):
         currents = np.abs([data[f"i(v{name}_{copy})"] for copy in range(REPLICAS)])
         errors[name] = currents / currents.mean(axis=0) - 1
-    for name in EMITTERS:
+    for name in list(EMITTERS) + (list(CORRECTION_EMITTERS) if corrected else []):
         vbe = np.array([data[f"v({name}_{copy}_e)"] for copy in range(REPLICAS)])
         errors[name] = np.exp(-(vbe - vbe.mean(axis=0)) / pnp.slope(temps)) - 1
+    if corrected:
+        offsets = np.array([data[f"v({inner(f'forcing_{copy}', groups, 'VC')})"] - data["v(bias_va)"]
+                            for copy in range(FORCING_REPLICAS)])
+        if np.abs(offsets).max() > OFFSET_RANGE:
+            raise BenchError(f"a forcing amplifier copy is {np.abs(offsets).max() * 1e3:.3g} mV off")
+        errors["forcing"] = offsets - offsets.mean(axis=0)
     return errors
 
 
 def linearity_deck(env, vdd, nodes):
     """The amplifier balanced at every code, at the corner's temperature."""
-    lines = ["* crown-trim trim linearity"] + cells(env)
+    lines = ["* crown-trim trim linearity"] + cells(env) + [SHUNT]
     lines += [f"vdd vdd 0 {vdd}", f"vva va 0 {nodes['VA']:.9g}", f"vpg pg 0 {nodes['PGATE']:.9g}"]
     lines += trim_sources("a", 0, vdd) + amplifier("a", "va", "pg", trim_nodes("a"))
     steps = []
@@ -479,7 +687,7 @@ def spreads(folder, env, vdd, groups, core, temps, nodes, nominal_offset):
     run(folder, "elements", deck)
     data = measure.read_wrdata(folder / "elements.txt", probes)
     seed_temps = data["scale"]
-    errors = element_errors(data, core.pnp)
+    errors = element_errors(data, core.pnp, groups)
 
     name = "amplifier_steps"
     run(folder, name, amplifier_deck(env, vdd, MIDDLE_CODE, temps, nodes["VA"], nodes["PGATE"], name,
@@ -513,6 +721,13 @@ def noise(folder, env, vdd, nodes, gain, band=NOISE_BAND):
     density = ct.output_noise(freq, spectra["core"]["onoise_spectrum"], spectra["amplifier"]["onoise_spectrum"],
                               response["gain"], spectra["filter"]["onoise_spectrum"], gain)
     return freq, density
+
+
+def tilt_ppm(core, temps, mismatch):
+    """Slope (ppm/C of the mean) that an error adds to Vref at zero offset."""
+    plain = ct.solve_core(core, temps).vout
+    moved = ct.solve_core(core, temps, mismatch=mismatch).vout
+    return np.polyfit(temps, moved - plain, 1)[0] / plain.mean() * 1e6
 
 
 def trim_at(trim, temps, temp):
@@ -583,9 +798,15 @@ def write_spectrum(path, freq, density):
         writer.writerows([f"{f:.6g}", f"{d * 1e9:.5g}"] for f, d in zip(freq, density))
 
 
-def sweep_temperatures():
-    start, stop, step = (float(word) for word in SWEEP.split()[2:])
+def sweep_temperatures(sweep=SWEEP):
+    start, stop, step = (float(word) for word in sweep.split()[2:])
     return np.arange(start, stop + step / 2, step)
+
+
+def from_hot(sweep):
+    """The same temperature sweep run from its top down."""
+    start, stop, step = sweep.split()[2:]
+    return f"dc temp {stop} {start} -{step}"
 
 
 def main():
@@ -600,9 +821,11 @@ def main():
     temps = sweep_temperatures()
 
     # core from its devices, and the amplifier on the model's VA and gate
-    core, pgate, fits = core_model(folder, env, vdd, groups, units, temps)
+    core, pgate, fits, inner_nodes = core_model(folder, env, vdd, groups, units, temps)
     point = ct.solve_core(core, temps)
-    nodes = bias(temps, point, pgate)
+    branch = core.branches[0].solve(core, temps, point.va, point.vb, point.current, ct.Mismatch()) \
+        if core.branches else None
+    nodes = bias(temps, point, pgate, branch, inner_nodes)
     offsets = {}
     for code in FIXTURE_CODES:
         name = f"amplifier_{code}"
@@ -631,6 +854,18 @@ def main():
     print(f"unit_tc1_ppm = {core.resistor.tc1 * 1e6:.4g}")
     print(f"mirror_m3 = {core.mirrors.m3:.6g}")
     print(f"mirror_conductance_pct_per_v = {core.mirrors.conductance.at(temp) * 100:.4g}")
+    if branch is not None:
+        correction = core.branches[0]
+        print(f"mirror_mq = {correction.mq:.6g}")
+        for name in SINKS:
+            print(f"copy_{name} = {getattr(correction.copies, name) * correction.copies.md:.6g}")
+        print(f"copy_pfet_pct_per_v = {correction.copies.pfet.at(temp) * 100:.4g}")
+        print(f"copy_nfet_pct_per_v = {correction.copies.nfet.at(temp) * 100:.4g}")
+        print(f"forcing_offset_mv = {at_temperature(correction.offset, temps, temp) * 1e3:.4g}")
+        print(f"correction_ua = {at_temperature(branch.current, temps, temp) * 1e6:.4g}")
+        print(f"correction_min_mv = {np.min(branch.vc - branch.vq) * 1e3:.4g}")
+        print(f"forcing_gain_mv_per_mv = {float(ct.forcing_gain(core, temp)):.4g}")
+        print(f"q3_tilt_ppm_per_pct = {tilt_ppm(core, temps, ct.Mismatch(q3=0.01)):.4g}")
 
     unit = at_temperature(trim.unit, temps, temp)
     code, *_ = ct.calibrate(core, CALIBRATION_TEMP, trim_at(trim, temps, CALIBRATION_TEMP))
@@ -643,9 +878,12 @@ def main():
     print(f"code = {code}")
 
     # the core alone on an ideal loop, against the model's core at zero offset
-    run(folder, "core", core_deck(env, vdd))
-    alone = read_core(folder, temps)
+    probes = CORE_PROBES + (["v(xcore.vq)"] if branch is not None else [])
+    run(folder, "core", core_deck(env, vdd, probes))
+    alone = read_core(folder, temps, probes)
     print(f"core_error_mv = {np.abs(point.vout - alone['v(vout)']).max() * 1e3:.4g}")
+    if branch is not None:
+        print(f"vq_error_mv = {np.abs(branch.vq - alone['v(xcore.vq)']).max() * 1e3:.4g}")
     print(f"pgate_error_mv = {np.abs(pgate - alone['v(pg)']).max() * 1e3:.4g}")
 
     # model against the whole circuit at the same held code
@@ -662,7 +900,8 @@ def main():
     # thousand draws
     errors, amplifiers, seed_temps = spreads(folder, env, vdd, groups, core, temps, nodes, offsets[MIDDLE_CODE])
     for name, rows in errors.items():
-        print(f"sigma_{name}_pct = {np.std(at_column(rows, seed_temps, temp), ddof=1) * 100:.4g}")
+        sigma = np.std(at_column(rows, seed_temps, temp), ddof=1)
+        print(f"sigma_{name}_mv = {sigma * 1e3:.4g}" if name in ct.VOLTS else f"sigma_{name}_pct = {sigma * 100:.4g}")
     offset = amplifiers[:, :seed_temps.size]
     print(f"sigma_offset_mv = {np.std(at_column(offset, seed_temps, temp), ddof=1) * 1e3:.4g}")
     drift = (offset[:, -1] - offset[:, 0]) / (seed_temps[-1] - seed_temps[0])
@@ -682,6 +921,7 @@ def main():
     print(f"vref_draw_min_v = {result['vref_v'].min():.6g}")
     print(f"vref_draw_max_v = {result['vref_v'].max():.6g}")
     print(f"tc_draw_min_ppm = {result['tc_ppm'].min():.4g}")
+    print(f"tc_draw_median_ppm = {np.median(result['tc_ppm']):.4g}")
     print(f"tc_draw_p95_ppm = {np.percentile(result['tc_ppm'], 95):.4g}")
     print(f"tc_draw_max_ppm = {result['tc_ppm'].max():.4g}")
     print(f"yield_pct = {shares['yield_pct']:.4g}")

@@ -160,3 +160,24 @@ def resistor_strings(devices, ports, starts):
                 device = onward[0]
             strings[(start, node)] = chain
     return strings
+
+
+def is_mos(device):
+    return "fet" in device.model.lower() and len(device.nodes) == 4
+
+
+def channel(device):
+    """Drain, source and body of a transistor, every terminal but its gate."""
+    drain, _, source, body = map(_upper, device.nodes)
+    return {drain, source, body}
+
+
+def is_dummy(device, supplies):
+    """A device whose every terminal is on a supply, so that it carries no current of the circuit."""
+    return {_upper(node) for node in device.nodes} <= {supply.upper() for supply in supplies}
+
+
+def gate_only(device, nodes):
+    """A transistor that touches the nodes by its gate alone."""
+    nodes = {node.upper() for node in nodes}
+    return is_mos(device) and not nodes & channel(device)

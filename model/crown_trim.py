@@ -19,6 +19,10 @@ LOOP_PASSES = 4
 Q2_BRACKET = (1e-10, 1e-4)
 
 CORE_UNITS = ("q1", "q2", "r1", "r3a", "r3b", "r2")
+CORRECTION_UNITS = ("q3", "r4")
+NEWTON_STEPS = 6
+# floor of the Q3 current in the Newton steps, reached only at the far ends of the core's bracket
+LEAST_CURRENT = 1e-30
 
 
 class ModelError(ValueError):
@@ -167,10 +171,15 @@ class Core:
             raise ModelError("pnp and mirrors: a Pnp and a Mirrors")
         if not isinstance(self.resistor, Drift) or self.resistor.value <= 0:
             raise ModelError("resistor: a positive Drift")
-        missing = [name for name in CORE_UNITS if name not in self.units]
+        names = list(CORE_UNITS)
+        for branch in self.branches:
+            if not callable(getattr(branch, "drawn", None)):
+                raise ModelError(f"branches: {branch!r} has no drawn method")
+            names += [name for name in getattr(branch, "UNITS", ()) if name not in names]
+        missing = [name for name in names if name not in self.units]
         if missing:
             raise ModelError(f"units: no count for {', '.join(missing)}")
-        for name in CORE_UNITS:
+        for name in names:
             count = self.units[name]
             if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
                 raise ModelError(f"units: {name} = {count!r} is not a whole count of units")
@@ -179,10 +188,14 @@ class Core:
         return self.units[name] * self.resistor.at(temp_c) * (1 + error)
 
 
+VOLTS = ("offset", "steps", "forcing")
+
+
 @dataclass
 class Mismatch:
-    """Relative errors of one draw: mirrors d, resistor strings r, pnp saturation currents q. The input offset
-    at mid-scale and the error of each trim bit's step (bit 0 first, in the last axis) are in V.
+    """Relative errors of one draw: mirrors d, resistor strings r, pnp saturation currents q, and the
+    correction's mirrors by their device names. The input offset at mid-scale, the error of each trim bit's
+    step (bit 0 first, in the last axis) and the forcing amplifier's offset are in V.
 
     Each may be an array over the draws and the temperatures, so that an error can move with temperature.
     """
@@ -196,12 +209,22 @@ class Mismatch:
     r2: np.ndarray = 0.0
     q1: np.ndarray = 0.0
     q2: np.ndarray = 0.0
+    q3: np.ndarray = 0.0
+    r4: np.ndarray = 0.0
+    mq: np.ndarray = 0.0
+    mc: np.ndarray = 0.0
+    md: np.ndarray = 0.0
+    mn0: np.ndarray = 0.0
+    mna: np.ndarray = 0.0
+    mnb: np.ndarray = 0.0
+    mnq: np.ndarray = 0.0
     offset: np.ndarray = 0.0
     steps: np.ndarray = 0.0
+    forcing: np.ndarray = 0.0
 
     def __post_init__(self):
         for item in fields(self):
-            volts = item.name in ("offset", "steps")
+            volts = item.name in VOLTS
             value = _checked(item.name, getattr(self, item.name), "V" if volts else "1")
             if volts and item.name == "steps" and value.ndim and value.shape[-1] != BITS:
                 raise ModelError(f"steps: {value.shape[-1]} bits against {BITS}")
@@ -221,6 +244,123 @@ class Point:
     current: np.ndarray
     q1: np.ndarray
     q2: np.ndarray
+
+
+@dataclass
+class Copies:
+    """The chain that copies the correction current: MD against MC on their common gate, and MNA, MNB and
+    MNQ against the diode MN0, each as its current for each unit of the other's with the drains equal. The
+    pfets and the nfets follow their own drains with a relative output conductance (1/V) about the diode's
+    node, whose voltage is sink."""
+
+    md: float
+    mna: float
+    mnb: float
+    mnq: float
+    pfet: Drift
+    nfet: Drift
+    sink: Drift
+
+    def __post_init__(self):
+        for name in ("md", "mna", "mnb", "mnq"):
+            setattr(self, name, float(_checked(name, getattr(self, name), "1", positive=True)))
+        for name in ("pfet", "nfet", "sink"):
+            if not isinstance(getattr(self, name), Drift):
+                raise ModelError(f"{name}: a Drift")
+
+    def diode(self, temp_c, vc, mismatch):
+        """MN0's current for each unit of MC's, with MC's drain at vc, over MN0's own error."""
+        m = mismatch
+        follow = 1 + self.pfet.at(temp_c) * (vc - self.sink.at(temp_c))
+        return self.md * (1 + m.md) / (1 + m.mc) * follow / (1 + m.mn0)
+
+    def sinks(self, temp_c, vc, drains, mismatch):
+        """Currents of MNA, MNB and MNQ for each unit of MC's, their drains at drains (VA, VB, VQ)."""
+        m = mismatch
+        diode = self.diode(temp_c, vc, m)
+        nfet = self.nfet.at(temp_c)
+        sink = self.sink.at(temp_c)
+        ratios = [(self.mna, m.mna), (self.mnb, m.mnb), (self.mnq, m.mnq)]
+        return [diode * ratio * (1 + error) * (1 + nfet * (drain - sink)) for (ratio, error), drain in zip(ratios, drains)]
+
+
+@dataclass
+class CorrectionPoint:
+    """Operating point of the correction: VC and VQ (V), the current of R4 and of Q3 (A), and what the sinks
+    take from VA and VB (A)."""
+
+    vc: np.ndarray
+    vq: np.ndarray
+    current: np.ndarray
+    q3: np.ndarray
+    from_a: np.ndarray
+    from_b: np.ndarray
+
+
+@dataclass
+class Correction:
+    """The second-order correction as a branch of the core.
+
+    The forcing amplifier holds VC at VA plus its offset, R4 carries (VC - VQ)/R4 into Q3's emitter VQ,
+    and the copy chain takes that current out of VA, VB and VQ, so that Q3 runs at MQ's copy of M2's current.
+    mq is MQ's current for each unit of M2's with the drains equal, and MQ follows its drain with the mirrors'
+    conductance. The offset (V) is a table over offset_temps.
+    """
+
+    UNITS = CORRECTION_UNITS
+
+    mq: float
+    copies: Copies
+    offset_temps: np.ndarray
+    offset: np.ndarray
+
+    def __post_init__(self):
+        self.mq = float(_checked("mq", self.mq, "1", positive=True))
+        if not isinstance(self.copies, Copies):
+            raise ModelError("copies: a Copies")
+        self.offset_temps = _temperatures(self.offset_temps)
+        self.offset = _checked("offset", self.offset, "V")
+        if self.offset.shape != self.offset_temps.shape:
+            raise ModelError(f"offset: {self.offset.shape} points against {self.offset_temps.size} temperatures")
+
+    def offset_at(self, temp_c):
+        return np.interp(temp_c, self.offset_temps, self.offset)
+
+    def solve(self, core, temp_c, va, vb, current, mismatch):
+        """VQ by Newton steps on Q3's law: Q3 takes MQ's current and whatever of R4's current MNQ leaves."""
+        m = mismatch
+        vc = va + self.offset_at(temp_c) + m.forcing
+        r4 = core.resistance("r4", temp_c, m.r4)
+        conductance = core.mirrors.conductance.at(temp_c)
+        source = current * self.mq * (1 + m.mq)
+        units = core.units["q3"]
+        sink = self.copies.sink.at(temp_c)
+        nfet = self.copies.nfet.at(temp_c)
+        back = self.copies.diode(temp_c, vc, m) * self.copies.mnq * (1 + m.mnq)
+
+        # MC only sources current, so far from the operating point R4 carries none rather than a negative one
+        def q3_current(vq):
+            returned = back * (1 + nfet * (vq - sink))
+            flowing = vc > vq
+            across = np.where(flowing, vc - vq, 0.0)
+            value = source * (1 + conductance * (vb - vq)) + across / r4 * (1 - returned)
+            slope = -source * conductance - np.where(flowing, (1 - returned) / r4 + across / r4 * back * nfet, 0.0)
+            return np.maximum(value, LEAST_CURRENT), slope
+
+        vq = core.pnp.vbe(np.maximum(source, LEAST_CURRENT), temp_c, units, m.q3)
+        for _ in range(NEWTON_STEPS):
+            q3, slope = q3_current(vq)
+            error = vq - core.pnp.vbe(q3, temp_c, units, m.q3)
+            vq = vq - error / (1 - core.pnp.slope(temp_c) * slope / q3)
+        q3, _ = q3_current(vq)
+        correction = np.maximum(vc - vq, 0.0) / r4
+        from_a, from_b, _ = self.copies.sinks(temp_c, vc, (va, vb, vq), m)
+        return CorrectionPoint(vc=vc, vq=vq, current=correction, q3=q3, from_a=correction * from_a,
+                               from_b=correction * from_b)
+
+    def drawn(self, core, temp_c, va, vb, current, mismatch):
+        point = self.solve(core, temp_c, va, vb, current, mismatch)
+        return point.from_a, point.from_b
 
 
 def solve_core(core, temp_c, vos=0.0, mismatch=None):
@@ -274,6 +414,13 @@ def sensitivity(core, temp_c, step=1e-4):
     """dVref/d(VB - VA), the gain from amplifier offset to the reference (about R2/(ZB - ZA))."""
     up = solve_core(core, temp_c, step).vout
     down = solve_core(core, temp_c, -step).vout
+    return (up - down) / (2 * step)
+
+
+def forcing_gain(core, temp_c, step=1e-4):
+    """dVref/d(VC - VA), the gain from the forcing amplifier's offset to the reference (about R2/R4)."""
+    up = solve_core(core, temp_c, mismatch=Mismatch(forcing=step)).vout
+    down = solve_core(core, temp_c, mismatch=Mismatch(forcing=-step)).vout
     return (up - down) / (2 * step)
 
 

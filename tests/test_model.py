@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import crown_trim as ct  # noqa: E402
 import model as bench  # noqa: E402
+import measure  # noqa: E402
 import netlist  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -190,6 +191,152 @@ def test_larger_r1_lowers_the_ptat_current():
     assert wider.q2 < nominal.q2
 
 
+# the second-order correction
+
+# The core above with a correction of ideal copies, MQ at a quarter of M2 and R4 of 10 units (40 kohm), two
+# Q3 units. The sinks take the same current from VA and VB, so VA stays at 0.680705 V and M2 adds R4's
+# current to its 6.16222 uA. By hand: Q3 at a quarter of 6.89775 uA gives VQ = 0.651284 V, R4 then carries
+# (0.680705 - 0.651284)/40 kohm = 0.735535 uA, and VOUT = 128 kohm x 6.89775 uA = 0.882912 V.
+CORRECTED_CURRENT_27C = 6.89775e-6
+
+
+def ideal_copies(**changes):
+    values = dict(md=1.0, mna=1.0, mnb=1.0, mnq=1.0, pfet=ct.Drift(0.0), nfet=ct.Drift(0.0), sink=ct.Drift(0.6))
+    values.update(changes)
+    return ct.Copies(**values)
+
+
+def correction(mq=0.25, temps=(27.0,), offset=(0.0,), **changes):
+    return ct.Correction(mq, ideal_copies(**changes), list(temps), list(offset))
+
+
+def corrected(branch=None, r4=10, **changes):
+    return core(branches=[branch or correction()], q3=2, r4=r4, **changes)
+
+
+def test_correction_matches_the_hand_calculation():
+    model = corrected()
+    point = ct.solve_core(model, 27.0)
+    branch = model.branches[0].solve(model, 27.0, point.va, point.vb, point.current, ct.Mismatch())
+    assert point.va == pytest.approx(0.680705, abs=2e-6)
+    assert point.current == pytest.approx(CORRECTED_CURRENT_27C, rel=1e-5)
+    assert point.vout == pytest.approx(0.882912, rel=1e-5)
+    assert branch.vq == pytest.approx(0.651284, abs=1e-6)
+    assert branch.current == pytest.approx(0.735535e-6, rel=1e-5)
+    assert branch.q3 == pytest.approx(0.25 * point.current, rel=1e-12)
+    assert branch.from_a == pytest.approx(branch.current, rel=1e-12)
+    assert branch.from_b == pytest.approx(branch.current, rel=1e-12)
+
+    # the same by iteration on the designer's equation, independent of the model
+    slope = ct.thermal_voltage(27.0)
+    ptat = slope * math.log(8) / 20e3
+    va = slope * math.log(ptat / 1e-17)
+    current = ptat + va / 196e3
+    for _ in range(40):
+        vq = slope * math.log(0.25 * current / 2e-17)
+        current = ptat + va / 196e3 + (va - vq) / 40e3
+    assert point.current == pytest.approx(current, rel=1e-9)
+
+
+def test_correction_cancels_the_t_ln_t_term_when_r4_is_r3_over_xti_less_one():
+    # Q1 at a ptat current and Q3 at a flat one, as the ideal design has them: VBE1/R3 plus R4's current is
+    # then a straight line in temperature for R4 = R3/(XTI - 1), here 50 and 25 units with XTI = 3
+    temps = np.linspace(-40, 85, 26)
+    va = ideal_pnp().vbe(2e-6 * (temps + ct.KELVIN) / 300.15, temps)
+
+    def bend(r4):
+        model = corrected(r4=r4, r3a=50, r3b=50)
+        branch = model.branches[0].solve(model, temps, va, va, 6e-6, ct.Mismatch())
+        total = va / model.resistance("r3a", temps) + branch.current
+        return np.abs(total - np.polyval(np.polyfit(temps, total, 1), temps)).max() / total.max()
+
+    assert bend(25) < 1e-12
+    assert bend(50) > 1e-4
+
+
+def test_correction_takes_out_most_of_the_bow_and_too_much_reverses_it():
+    temps = np.linspace(-40, 85, 26)
+
+    def curvature(model):
+        return np.polyfit(temps, ct.solve_core(model, temps).vout, 2)[0]
+
+    plain = curvature(core(r3a=40, r3b=40))
+    assert plain < 0
+    assert abs(curvature(corrected(r4=20, r3a=40, r3b=40))) < 0.1 * abs(plain)
+    assert curvature(corrected(r4=10, r3a=40, r3b=40)) > 0
+
+
+def test_forcing_offset_moves_vref_by_r2_over_r4():
+    # an offset dV drives dV/R4 into M2, less what VQ takes back as Q3 follows M2's current
+    gain = 128e3 / 40e3 / (1 + ct.thermal_voltage(27.0) / (CORRECTED_CURRENT_27C * 40e3))
+    assert ct.forcing_gain(corrected(), 27.0) == pytest.approx(gain, rel=1e-3)
+    assert gain == pytest.approx(2.9257, rel=1e-4)
+
+
+def test_forcing_offset_comes_from_its_table():
+    branch = correction(temps=(-40.0, 85.0), offset=(0.3e-3, 0.1e-3))
+    assert branch.offset_at(22.5) == pytest.approx(0.2e-3, rel=1e-12)
+    model = corrected(branch)
+    point = ct.solve_core(model, 22.5)
+    inner = branch.solve(model, 22.5, point.va, point.vb, point.current, ct.Mismatch(forcing=0.05e-3))
+    assert inner.vc - point.va == pytest.approx(0.25e-3, rel=1e-9)
+
+
+def test_an_unequal_sink_acts_as_a_mirror_error_at_va():
+    plain = ct.solve_core(corrected(), 27.0).vout
+    sink = ct.solve_core(corrected(correction(mna=1.01)), 27.0).vout
+    error = -0.01 * 0.735535e-6 / CORRECTED_CURRENT_27C
+    mirror = ct.solve_core(corrected(), 27.0, mismatch=ct.Mismatch(d1=error)).vout
+    assert sink < plain
+    assert sink - plain == pytest.approx(mirror - plain, rel=0.03)
+
+
+def test_mnq_short_of_one_leaves_q3_the_rest_of_r4():
+    model = corrected(correction(mnq=0.9))
+    point = ct.solve_core(model, 27.0)
+    branch = model.branches[0].solve(model, 27.0, point.va, point.vb, point.current, ct.Mismatch())
+    assert branch.q3 == pytest.approx(0.25 * point.current + 0.1 * branch.current, rel=1e-9)
+    assert branch.vq == pytest.approx(ideal_pnp().vbe(branch.q3, 27.0, units=2), abs=1e-12)
+
+
+def test_mq_follows_its_drain_with_the_mirrors_conductance():
+    model = core(branches=[correction()], conductance=0.025, q3=2, r4=10)
+    point = ct.solve_core(model, 27.0)
+    branch = model.branches[0].solve(model, 27.0, point.va, point.vb, point.current, ct.Mismatch())
+    assert branch.q3 == pytest.approx(0.25 * point.current * (1 + 0.025 * (point.vb - branch.vq)), rel=1e-9)
+    assert branch.q3 > 0.25 * point.current
+
+
+def test_copies_follow_their_drains_about_the_sink():
+    copies = ideal_copies(md=1.002, mna=0.999, mnq=1.001, pfet=ct.Drift(0.05), nfet=ct.Drift(0.03),
+                          sink=ct.Drift(0.65))
+    gains = copies.sinks(27.0, 0.8, (0.8, 0.65, 0.5), ct.Mismatch())
+    pfet = 1.002 * (1 + 0.05 * 0.15)
+    assert gains == pytest.approx([pfet * 0.999 * (1 + 0.03 * 0.15), pfet, pfet * 1.001 * (1 - 0.03 * 0.15)],
+                                  rel=1e-12)
+    errors = ct.Mismatch(mc=0.01, md=0.02, mn0=-0.01, mna=0.03)
+    drawn = copies.sinks(27.0, 0.8, (0.8, 0.65, 0.5), errors)
+    assert drawn[0] / gains[0] == pytest.approx(1.02 / 1.01 / 0.99 * 1.03, rel=1e-12)
+    assert drawn[2] / gains[2] == pytest.approx(1.02 / 1.01 / 0.99, rel=1e-12)
+
+
+def test_a_stronger_q3_lowers_vq_and_raises_vref():
+    model = corrected()
+    plain = ct.solve_core(model, 27.0)
+    strong = ct.solve_core(model, 27.0, mismatch=ct.Mismatch(q3=0.01))
+    before = model.branches[0].solve(model, 27.0, plain.va, plain.vb, plain.current, ct.Mismatch())
+    after = model.branches[0].solve(model, 27.0, strong.va, strong.vb, strong.current, ct.Mismatch(q3=0.01))
+    assert before.vq - after.vq == pytest.approx(ct.thermal_voltage(27.0) * math.log(1.01), rel=0.1)
+    assert strong.vout > plain.vout
+
+
+def test_r4_carries_no_current_when_vq_is_above_vc():
+    model = corrected()
+    branch = model.branches[0].solve(model, 27.0, 0.5, 0.5, CURRENT_27C, ct.Mismatch())
+    assert branch.current == 0.0
+    assert branch.q3 == pytest.approx(0.25 * CURRENT_27C, rel=1e-12)
+
+
 # trim and search
 
 def test_trim_from_mid_scale():
@@ -340,6 +487,39 @@ def test_garbled_mismatch_and_trim_fail():
         ct.Trim(offset=0.0, unit=0.0)
 
 
+def test_garbled_correction_fails():
+    with pytest.raises(ct.ModelError):
+        correction(mq=0.0)
+    with pytest.raises(ct.ModelError):
+        correction(temps=(85.0, 27.0), offset=(0.0, 0.0))
+    with pytest.raises(ct.ModelError):
+        correction(temps=(-40.0, 85.0), offset=(0.0,))
+    with pytest.raises(ct.ModelError):
+        correction(offset=("x",))
+    with pytest.raises(ct.ModelError):
+        ideal_copies(pfet=0.05)
+    with pytest.raises(ct.ModelError):
+        ideal_copies(mnq=-1.0)
+    with pytest.raises(ct.ModelError):
+        ct.Correction(0.25, "copies", [27.0], [0.0])
+    with pytest.raises(ct.ModelError):
+        ct.Mismatch(forcing="x")
+    with pytest.raises(ct.ModelError):
+        ct.Mismatch(mq=-1.0)
+
+
+def test_correction_without_its_unit_counts_fails():
+    with pytest.raises(ct.ModelError, match="q3"):
+        core(branches=[correction()], r4=10)
+    with pytest.raises(ct.ModelError, match="r4"):
+        core(branches=[correction()], q3=2, r4=0)
+
+
+def test_a_branch_without_drawn_fails():
+    with pytest.raises(ct.ModelError):
+        core(branches=[object()])
+
+
 # netlist groups and printed values
 
 def test_core_groups_from_a_netlist():
@@ -371,6 +551,121 @@ def test_extra_groups_away_from_the_core_nodes_are_tolerated():
 def test_an_undescribed_device_on_a_core_node_fails():
     with pytest.raises(bench.BenchError, match="XMC"):
         bench.core_groups(CASES / "core_injected.spice")
+
+
+def test_corrected_core_groups_from_a_netlist():
+    groups = bench.core_groups(CASES / "core_corrected.spice")
+    names = {name: sorted(device.name for device in group) for name, group in groups.items()}
+    assert names["mq"] == ["XMQ"] and names["q3"] == ["XQ3a", "XQ3b"]
+    assert names["r4"] == ["XR4a", "XR4b", "XR4c"] and names["mc"] == ["XMCa", "XMCb"]
+    assert [names[name] for name in ["md", "mn0", "mna", "mnb", "mnq"]] == [["XMD"], ["XMN0"], ["XMNA"], ["XMNB"],
+                                                                             ["XMNQ"]]
+    assert names["forcing"] == sorted(["XMBP", "XMFA", "XMFC", "XMFL", "XMFO", "XMBN", "XMFB", "XMFT", "XMCa",
+                                       "XMCb", "XMD", "XMN0"])
+    assert bench.core_units(groups) == {"q1": 1, "q2": 2, "q3": 2, "r1": 3, "r3a": 1, "r3b": 1, "r2": 2, "r4": 3}
+    assert bench.copy_nodes(groups) == {"CGATE": "CGATE", "SINK": "SINK"}
+
+
+def edited(tmp_path, drop=(), add=()):
+    """The corrected case with some devices left out and some lines added before its .ends."""
+    lines = [line for line in (CASES / "core_corrected.spice").read_text().splitlines()
+             if line.split()[0] not in drop]
+    lines[-1:-1] = list(add)
+    path = tmp_path / "core.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+NFET = "sky130_fd_pr__nfet_01v8 W=4 L=20"
+
+
+@pytest.mark.parametrize("drop, add, match", [
+    (["XMNQ"], [], "mnq"),
+    (["XQ3a", "XQ3b"], [], "q3"),
+    (["XMD"], [], "MD"),
+    (["XMFC"], [], "forcing amplifier input on VC"),
+    ([], ["XRX VQ VSS VSS sky130_fd_pr__res_high_po_1p41 L=17.37"], "XRX"),
+    ([], [f"XMX VC BIAS VSS VSS {NFET}"], "XMX"),
+    ([], [f"XMY VB CGATE VSS VSS {NFET}"], "XMY"),
+    ([], ["XMC2 VC OTHER VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=10"], "gates"),
+])
+def test_an_undescribed_or_missing_part_of_the_correction_fails(tmp_path, drop, add, match):
+    with pytest.raises(bench.BenchError, match=match):
+        bench.core_groups(edited(tmp_path, drop, add))
+
+
+def test_a_gate_on_a_core_node_joins_the_forcing_amplifier(tmp_path):
+    groups = bench.core_groups(edited(tmp_path, add=[f"XMG G2 VB VSS VSS {NFET}"]))
+    assert "XMG" in [device.name for device in groups["forcing"]]
+
+
+def test_q3_of_another_unit_fails(tmp_path):
+    other = "VSS VSS VQ sky130_fd_pr__pnp_05v5_W0p68L0p68"
+    path = edited(tmp_path, drop=["XQ3a", "XQ3b"], add=[f"XQ3a {other}", f"XQ3b {other}"])
+    with pytest.raises(bench.BenchError):
+        bench.core_units(bench.core_groups(path))
+
+
+def test_forcing_deck_copies_the_amplifier_and_holds_the_copies():
+    groups = bench.core_groups(CASES / "core_corrected.spice")
+    temps = bench.sweep_temperatures()
+    nodes = {name: np.full(temps.size, 0.7) for name in bench.BIASED}
+    deck = bench.forcing_deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, 1.8, groups, temps, nodes)
+    copied = [line.split()[0] for line in deck.splitlines() if line.endswith("_f") or "_f " in line.split()[0] + " "]
+    assert sorted(copied) == sorted(f"{device.name}_f" for device in groups["forcing"] + groups["r4"])
+    assert "XMFA_f f_CGATE bias_va f_TAIL 0 sky130_fd_pr__nfet_01v8 W=40 L=10" in deck
+    assert "XR4c_f f_c2 f_q 0 sky130_fd_pr__res_high_po_1p41 L=17.37" in deck
+    assert "XMNA_nlow nlow_d f_sink 0 0 " + NFET in deck
+    assert "bhnlow nlow_h 0 v = v(f_sink) -0.1" in deck
+    assert "bhmnqd mnqd_h 0 v = v(bias_vq)" in deck
+
+
+def forcing_data(temps, pfet=0.05, nfet=0.03, swap=False):
+    """Columns of the forcing fixture: MD 0.2 percent over MC and MNA 0.1 percent over MN0 with equal
+    drains, and each step copy off its middle by the conductance times the drain step."""
+    step = bench.DRAIN_STEP
+    middle = np.full(temps.size, 2.5e-7)
+    columns = {"v(offset)": 0.2e-3 - 1e-6 * (temps - 27), "v(sink)": 0.68 + 1e-4 * (temps - 27),
+               "v(cgate)": np.full(temps.size, 0.7), "i(vfq)": 2 * middle,
+               "i(vce)": middle, "i(vde)": 1.002 * middle, "i(vn0e)": -1.002 * middle,
+               "i(vmnae)": -1.003002 * middle, "i(vmnbe)": -1.002 * middle, "i(vmnqe)": -0.997992 * middle,
+               "i(vdlow)": 1.002 * middle * (1 + pfet * step), "i(vdhigh)": 1.002 * middle * (1 - pfet * step),
+               "i(vnlow)": -1.003002 * middle * (1 - nfet * step), "i(vnhigh)": -1.003002 * middle * (1 + nfet * step),
+               "i(vmnad)": -2.01 * middle, "i(vmnbd)": -2.0 * middle, "i(vmnqd)": -1.99 * middle}
+    if swap:
+        columns["i(vdlow)"], columns["i(vdhigh)"] = columns["i(vdhigh)"], columns["i(vdlow)"]
+    return [columns[probe] for probe in bench.FORCING_PROBES]
+
+
+def test_read_forcing_known_ratios_and_conductances(tmp_path):
+    temps = bench.sweep_temperatures()
+    wrdata(tmp_path / "forcing.txt", temps, forcing_data(temps))
+    wrdata(tmp_path / "forcing_27c.txt", [27.0], [column[:1] for column in forcing_data(temps)])
+    copies, offset, cgate, direct = bench.read_forcing(tmp_path, temps, np.full(temps.size, 5e-7))
+    assert (copies.md, copies.mna, copies.mnb, copies.mnq) == pytest.approx((1.002, 1.001, 1.0, 0.996), rel=1e-9)
+    assert copies.pfet.at(27.0) == pytest.approx(0.05, rel=1e-9)
+    assert copies.nfet.at(27.0) == pytest.approx(0.03, rel=1e-9)
+    assert copies.sink.at(85.0) == pytest.approx(0.6858, rel=1e-9)
+    assert offset[0] == pytest.approx(0.267e-3, rel=1e-9)
+    assert direct[:, 0] == pytest.approx([1.005, 1.0, 0.995], rel=1e-9)
+
+
+def test_read_forcing_refuses_swapped_steps_and_a_missing_or_foreign_run(tmp_path):
+    temps = bench.sweep_temperatures()
+    wrdata(tmp_path / "forcing.txt", temps, forcing_data(temps, swap=True))
+    wrdata(tmp_path / "forcing_27c.txt", [27.0], [column[:1] for column in forcing_data(temps)])
+    with pytest.raises(bench.BenchError, match="less drain voltage"):
+        bench.read_forcing(tmp_path, temps, np.full(temps.size, 5e-7))
+
+    wrdata(tmp_path / "forcing.txt", temps, forcing_data(temps))
+    with pytest.raises(bench.BenchError, match="not running"):
+        bench.read_forcing(tmp_path, temps, np.full(temps.size, 1e-6))
+    wrdata(tmp_path / "forcing_27c.txt", [85.0], [column[:1] for column in forcing_data(temps)])
+    with pytest.raises(bench.BenchError, match="27 C"):
+        bench.read_forcing(tmp_path, temps, np.full(temps.size, 5e-7))
+    (tmp_path / "forcing_27c.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        bench.read_forcing(tmp_path, temps, np.full(temps.size, 5e-7))
 
 
 @pytest.mark.parametrize("name", ["core_mixed.spice", "core_multiplied.spice"])
@@ -410,26 +705,47 @@ def wrdata(path, temps, columns):
 def test_read_devices_recovers_the_units(tmp_path):
     temps = bench.sweep_temperatures()
     pnp = ct.Pnp(saturation=5.4e-18, exponent=5.6, band_gap=1.10, emission=ct.Drift(1.0127, 25e-6))
-    ratio = (temps + ct.KELVIN) / 300.15
-    low = 0.3125e-6
+    high = 1.57e-6 * (temps + ct.KELVIN) / 300.15
+    low = high / 8
     unit = ct.Drift(4.28e3, 481e-6, 1.1e-6)
-    wrdata(tmp_path / "devices.txt", temps, [pnp.vbe(low * ratio, temps), pnp.vbe(2.5e-6 * ratio, temps),
+    wrdata(tmp_path / "devices.txt", temps, [pnp.vbe(low, temps), pnp.vbe(high, temps), low, high,
                                              -bench.UNIT_VOLTS / unit.at(temps)])
-    fitted, resistor, pnp_error, resistor_error = bench.read_devices(tmp_path, low)
+    fitted, resistor, pnp_error, resistor_error = bench.read_devices(tmp_path)
     assert fitted.saturation == pytest.approx(5.4e-18, rel=1e-5)
+    assert fitted.exponent == pytest.approx(5.6, rel=1e-5)
     assert resistor.value == pytest.approx(4.28e3, rel=1e-9)
     assert resistor.tc1 == pytest.approx(481e-6, rel=1e-6)
     assert pnp_error < 1e-7 and resistor_error < 1e-9
 
+    # the two emitter currents exchanged read as a pnp whose VBE falls with current
+    wrdata(tmp_path / "devices.txt", temps, [pnp.vbe(low, temps), pnp.vbe(high, temps), high, low,
+                                             -bench.UNIT_VOLTS / unit.at(temps)])
+    with pytest.raises(ct.ModelError):
+        bench.read_devices(tmp_path)
+
+
+def test_devices_deck_runs_q1_at_the_ptat_current_of_r1():
+    groups = bench.core_groups(CASES / "core_corrected.spice")
+    deck = bench.devices_deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, groups, bench.core_units(groups))
+    # VT ln 2 / (3 units of 0.1 V over the unit's current), Q1 against two Q2 units
+    assert "bqhigh 0 qhigh_s i = 1*5.97308025e-05*(temper + 273.15)*abs(i(vunit))/0.3" in deck
+    assert "bqlow 0 qlow_s i = 0.5*" in deck
+    assert "XQ1_qhigh 0 0 qhigh sky130_fd_pr__pnp_05v5_W3p40L3p40" in deck
+
 
 def test_read_mirrors_known_ratios_at_27c_only(tmp_path):
-    (tmp_path / "mirrors.txt").write_text("27 6.0e-06 27 5.9e-06 27 5.8e-06 27 0.55\n")
-    assert bench.read_mirrors(tmp_path, 5.9e-6) == pytest.approx((6.0 / 5.9, 5.8 / 5.9), rel=1e-12)
+    names = ["d1", "d3", "mq"]
+    (tmp_path / "mirrors.txt").write_text("27 5.9e-06 27 6.0e-06 27 5.8e-06 27 1.6e-06\n")
+    ratios = bench.read_mirrors(tmp_path, 5.9e-6, names)
+    assert ratios == pytest.approx({"d1": 6.0 / 5.9, "d3": 5.8 / 5.9, "mq": 1.6 / 5.9}, rel=1e-12)
     with pytest.raises(bench.BenchError):
-        bench.read_mirrors(tmp_path, 6.5e-6)
-    (tmp_path / "mirrors.txt").write_text("85 6.0e-06 85 5.9e-06 85 5.8e-06 85 0.55\n")
+        bench.read_mirrors(tmp_path, 6.5e-6, names)
+    (tmp_path / "mirrors.txt").write_text("85 5.9e-06 85 6.0e-06 85 5.8e-06 85 1.6e-06\n")
     with pytest.raises(bench.BenchError):
-        bench.read_mirrors(tmp_path, 5.9e-6)
+        bench.read_mirrors(tmp_path, 5.9e-6, names)
+    (tmp_path / "mirrors.txt").write_text("27 5.9e-06 27 6.0e-06 27 5.8e-06\n")
+    with pytest.raises(measure.MeasureError):
+        bench.read_mirrors(tmp_path, 5.9e-6, names)
 
 
 def test_read_gate_takes_the_conductance_with_its_sign(tmp_path):
@@ -455,6 +771,7 @@ def test_read_gate_takes_the_conductance_with_its_sign(tmp_path):
 
 def test_element_errors_known_answer(monkeypatch):
     monkeypatch.setattr(bench, "REPLICAS", 2)
+    groups = bench.core_groups(CASES / "core.spice")
     temps = np.array([-40.0, 85.0])
     data = {"scale": temps}
     for name in list(bench.MIRRORS) + list(bench.STRINGS):
@@ -465,10 +782,44 @@ def test_element_errors_known_answer(monkeypatch):
     for name in bench.EMITTERS:
         data[f"v({name}_0_e)"] = 0.7 - step
         data[f"v({name}_1_e)"] = 0.7 + step
-    errors = bench.element_errors(data, pnp)
+    errors = bench.element_errors(data, pnp, groups)
+    assert set(errors) == {"d1", "d2", "d3", "r1", "r3a", "r3b", "r2", "q1", "q2"}
     assert errors["d1"] == pytest.approx(np.array([[0.01, 0.02], [-0.01, -0.02]]), rel=1e-9)
     assert errors["q1"][0] == pytest.approx(np.full(2, 0.01), rel=1e-9)
     assert errors["q1"][1] == pytest.approx(np.full(2, 1 / 1.01 - 1), rel=1e-9)
+
+
+def test_element_errors_of_the_correction(monkeypatch):
+    monkeypatch.setattr(bench, "REPLICAS", 3)
+    monkeypatch.setattr(bench, "FORCING_REPLICAS", 2)
+    groups = bench.core_groups(CASES / "core_corrected.spice")
+    temps = np.array([-40.0, 85.0])
+    data = {"scale": temps, "v(bias_va)": np.array([0.8, 0.58])}
+    for name in list(bench.current_groups(groups)) + list(bench.STRINGS) + ["r4"]:
+        data[f"i(v{name}_0)"] = np.array([2.0e-7, 5.0e-7])
+        data[f"i(v{name}_1)"] = np.array([2.2e-7, 5.0e-7])
+        data[f"i(v{name}_2)"] = np.array([2.1e-7, 5.0e-7])
+    pnp = ideal_pnp()
+    for name in ["q1", "q2", "q3"]:
+        data[f"v({name}_0_e)"] = np.array([0.8, 0.6])
+        data[f"v({name}_1_e)"] = np.array([0.8, 0.6]) + pnp.slope(temps) * math.log(2.0)
+        data[f"v({name}_2_e)"] = np.array([0.8, 0.6]) + pnp.slope(temps) * math.log(2.0) / 2
+    data["v(forcing_0_vc)"] = np.array([0.8003, 0.5801])
+    data["v(forcing_1_vc)"] = np.array([0.7999, 0.5803])
+    errors = bench.element_errors(data, pnp, groups)
+    assert set(errors) == {"d1", "d2", "d3", "mq", "mc", "md", "mn0", "mna", "mnb", "mnq", "r1", "r3a", "r3b",
+                           "r2", "r4", "q1", "q2", "q3", "forcing"}
+    assert errors["mnq"][:, 0] == pytest.approx([-1 / 21, 1 / 21, 0.0], abs=1e-12)
+    assert errors["q3"][:, 1] == pytest.approx([math.sqrt(2) - 1, 1 / math.sqrt(2) - 1, 0.0], abs=1e-12)
+    # offsets of 0.3, -0.1 and 0.1, 0.3 mV, each less the mean of the copies
+    assert errors["forcing"] == pytest.approx(np.array([[2e-4, -1e-4], [-2e-4, 1e-4]]), abs=1e-12)
+
+    data["v(forcing_1_vc)"] = np.array([0.8, 0.7])
+    with pytest.raises(bench.BenchError):
+        bench.element_errors(data, pnp, groups)
+    del data["v(forcing_1_vc)"]
+    with pytest.raises(KeyError):
+        bench.element_errors(data, pnp, groups)
 
 
 def draw_results(**changes):
