@@ -74,10 +74,13 @@ CORE_PROBES = ["v(va)", "v(vb)", "v(vout)", "v(pg)"]
 OFFSET_RANGE = 50e-3
 # the default reltol of 1e-3 leaves VOUT of the core uncertain by 0.4 mV, a quarter of the agreement row
 TOLERANCE = ".option reltol=1e-5"
-# Some seeded amplifiers find no operating point at -40 C from scratch, and the transient that ngspice then
-# falls back on leaves latches undefined. Every amplifier fixture therefore sweeps from 85 C down and puts
-# 10 pS from each node to ground, which moves the offset by under 3 uV, within the solver's tolerance.
-SHUNT = ".option rshunt=1e11"
+# A seeded amplifier can miss its operating point from scratch, and the transient that ngspice then falls
+# back on leaves the start-up's delay node half charged. Every amplifier fixture therefore guesses the
+# amplifier's own gate a little below the core's gate at the first point, sweeps upwards from -40 C, where
+# the gate is lowest, and allows more Newton iterations. A guess above the gate sends ngspice into gmin
+# stepping at most points. The 10 pS from each node to ground moves the offset by under 3 uV.
+GATE_GUESS_BELOW = 0.02
+SETTLING = [".option rshunt=1e11", ".option itl1=400 itl2=400"]
 # an operating point that gmin stepping gives up on but true gmin or source stepping then finds is kept,
 # because the fixtures' results are checked against their running point
 FAILURES = [pattern for pattern in powerup.FAILURES if "gmin" not in pattern]
@@ -479,15 +482,20 @@ def amplifier_deck(env, vdd, code, temps, va, pgate, output, header=None, sweep=
     The core is a table here, because the ideal loop and the amplifier's own self-biased cells in one
     deck defeat the operating point search at ff.
     """
-    lines = [f"* crown-trim amplifier at code {code}, swept over temperature"] + cells(env, header) + [SHUNT]
+    lines = [f"* crown-trim amplifier at code {code}, swept over temperature"] + cells(env, header) + SETTLING
     lines += [f"vdd vdd 0 {vdd}", f"bva va 0 v = {following(temps, va)}", f"bpg pg 0 v = {following(temps, pgate)}"]
     lines += trim_sources("a", code, vdd) + amplifier("a", "va", "pg", trim_nodes("a"))
-    lines += ["boffset offset 0 v = v(vb_a) - v(va)"]
-    commands = ["save v(offset)", from_hot(sweep), f"wrdata {output}.txt v(offset)"]
+    lines += ["boffset offset 0 v = v(vb_a) - v(va)", gate_nodeset("a", np.interp(sweep_temperatures(sweep)[0], temps, pgate))]
+    commands = ["save v(offset)", sweep, f"wrdata {output}.txt v(offset)"]
     for step in STEP_CODES if steps else ():
         commands += [f"alter vt{bit}_a dc={vdd if step >> bit & 1 else 0}" for bit in range(ct.BITS)]
-        commands += [from_hot(STEP_SWEEP), f"wrdata {output}_code{step}.txt v(offset)"]
+        commands += [STEP_SWEEP, f"wrdata {output}_code{step}.txt v(offset)"]
     return "\n".join(lines + control(commands)) + "\n"
+
+
+def gate_nodeset(tag, pgate):
+    """A first guess for the amplifier's own gate, which reaches DC only through the loop switch."""
+    return f".nodeset v(px_{tag})={float(pgate) - GATE_GUESS_BELOW:.6g}"
 
 
 def read_steps(folder, name, offset, seed_temps):
@@ -615,9 +623,10 @@ def element_errors(data, pnp, groups):
 
 def linearity_deck(env, vdd, nodes):
     """The amplifier balanced at every code, at the corner's temperature."""
-    lines = ["* crown-trim trim linearity"] + cells(env) + [SHUNT]
+    lines = ["* crown-trim trim linearity"] + cells(env) + SETTLING
     lines += [f"vdd vdd 0 {vdd}", f"vva va 0 {nodes['VA']:.9g}", f"vpg pg 0 {nodes['PGATE']:.9g}"]
     lines += trim_sources("a", 0, vdd) + amplifier("a", "va", "pg", trim_nodes("a"))
+    lines.append(gate_nodeset("a", nodes["PGATE"]))
     steps = []
     for code in range(2 ** ct.BITS):
         steps += [f"alter vt{bit}_a dc={vdd if code >> bit & 1 else 0}" for bit in range(ct.BITS)]
@@ -651,6 +660,7 @@ def noise_deck(env, vdd, nodes, band=NOISE_BAND):
     lines += [f"vdd vdd 0 {vdd} ac 1", "xcore vdd 0 pg va vb vout ct_core"] + ideal_loop(vdd) + ["",
               f"vva vaa 0 {nodes['VA']:.9g}", f"vpg pga 0 {nodes['PGATE']:.9g}"]
     lines += trim_sources("a", MIDDLE_CODE, vdd) + amplifier("a", "vaa", "pga", trim_nodes("a"))
+    lines.append(gate_nodeset("a", nodes["PGATE"]))
     lines += ["", f"vfin fin 0 {nodes['VOUT']:.9g} ac 1", "xfilter fin fref 0 0 ct_filter", f"cpin fref 0 {PIN_LOAD}"]
     sweep = "dec 20 {:g} {:g}".format(*band)
     steps = ["op", f"noise v(vout) vdd {sweep}", "setplot noise1", "wrdata noise_core.txt onoise_spectrum",
@@ -801,12 +811,6 @@ def write_spectrum(path, freq, density):
 def sweep_temperatures(sweep=SWEEP):
     start, stop, step = (float(word) for word in sweep.split()[2:])
     return np.arange(start, stop + step / 2, step)
-
-
-def from_hot(sweep):
-    """The same temperature sweep run from its top down."""
-    start, stop, step = sweep.split()[2:]
-    return f"dc temp {stop} {start} -{step}"
 
 
 def main():

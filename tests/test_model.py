@@ -606,6 +606,20 @@ def test_q3_of_another_unit_fails(tmp_path):
         bench.core_units(bench.core_groups(path))
 
 
+def test_amplifier_deck_sweeps_up_from_its_gate_guess():
+    temps = bench.sweep_temperatures()
+    pgate = np.linspace(0.48, 0.65, temps.size)
+    deck = bench.amplifier_deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, 1.8, 16, temps,
+                                np.full(temps.size, 0.7), pgate, "amp", sweep=bench.SEED_SWEEP, steps=True)
+    lines = deck.splitlines()
+    assert f".nodeset v(px_a)={0.48 - bench.GATE_GUESS_BELOW:.6g}" in lines
+    sweeps = [line for line in lines if line.startswith("dc temp")]
+    assert sweeps == [bench.SEED_SWEEP] + [bench.STEP_SWEEP] * len(bench.STEP_CODES)
+    assert all(float(line.split()[2]) == -40 and float(line.split()[4]) > 0 for line in sweeps)
+    end = lines.index("wrdata amp_code2.txt v(offset)")
+    assert lines[end - 6:end - 1] == [f"alter vt{bit}_a dc={1.8 if bit == 1 else 0}" for bit in range(5)]
+
+
 def test_forcing_deck_copies_the_amplifier_and_holds_the_copies():
     groups = bench.core_groups(CASES / "core_corrected.spice")
     temps = bench.sweep_temperatures()
