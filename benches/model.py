@@ -473,6 +473,22 @@ def read_core(folder, temps, probes=CORE_PROBES):
     return data
 
 
+def circuit_sweep(env, folder, vdd, code):
+    """The whole circuit at a held code over temperature, in the power-up bench's own deck.
+
+    It runs under the model's failure patterns, because at ff a point can need true gmin stepping after
+    dynamic gmin stepping gives up. The sweep is then still checked for a resting start-up.
+    """
+    run(folder, "sweep", powerup.sweep_deck(env, vdd, code, [TOLERANCE]))
+    inner = powerup.INNER
+    data = measure.read_wrdata(folder / "sweep.txt", ["v(vref)", f"v({inner}.va)", f"v({inner}.vb)",
+                                                      f"v({inner}.core_ok)"])
+    resting = data[f"v({inner}.core_ok)"] > 0.9 * vdd
+    if not resting.all():
+        raise BenchError(f"CORE_OK is low at {data['scale'][~resting][0]:g} C in the circuit sweep")
+    return data["scale"], data["v(vref)"]
+
+
 # amplifier fixtures
 
 def amplifier_deck(env, vdd, code, temps, va, pgate, output, header=None, sweep=SWEEP, steps=False):
@@ -892,7 +908,7 @@ def main():
 
     # model against the whole circuit at the same held code
     vref_model, _, _ = ct.closed_loop(core, temps, trim, code)
-    _, circuit_temps, vref_circuit = powerup.sweep(env, folder, vdd, code, [TOLERANCE])
+    circuit_temps, vref_circuit = circuit_sweep(env, folder, vdd, code)
     if circuit_temps.size != temps.size or not np.allclose(circuit_temps, temps):
         raise BenchError("the circuit sweep and the model have other temperatures")
     error = np.abs(vref_model - vref_circuit)

@@ -716,6 +716,25 @@ def wrdata(path, temps, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
+def test_circuit_sweep_reads_vref_and_refuses_a_kicking_start_up(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "run", lambda folder, name, deck: None)
+    monkeypatch.setattr(bench.powerup, "sweep_deck", lambda env, vdd, code, options: "")
+    temps = bench.sweep_temperatures()
+    vref = 0.8 + 1e-5 * (temps - 27)
+    core_ok = np.full(temps.size, 1.8)
+    wrdata(tmp_path / "sweep.txt", temps, [vref, np.full(26, 0.7), np.full(26, 0.7), core_ok])
+    read_temps, read_vref = bench.circuit_sweep({}, tmp_path, 1.8, 16)
+    assert read_temps == pytest.approx(temps) and read_vref == pytest.approx(vref, rel=1e-9)
+
+    core_ok[3] = 0.2
+    wrdata(tmp_path / "sweep.txt", temps, [vref, np.full(26, 0.7), np.full(26, 0.7), core_ok])
+    with pytest.raises(bench.BenchError, match="-25 C"):
+        bench.circuit_sweep({}, tmp_path, 1.8, 16)
+    (tmp_path / "sweep.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        bench.circuit_sweep({}, tmp_path, 1.8, 16)
+
+
 def test_read_devices_recovers_the_units(tmp_path):
     temps = bench.sweep_temperatures()
     pnp = ct.Pnp(saturation=5.4e-18, exponent=5.6, band_gap=1.10, emission=ct.Drift(1.0127, 25e-6))
