@@ -88,6 +88,9 @@ PGATE drops below RG} 6000 -100 0 0 0.2 0.2 {}
 T {ten IBSU units, about
 10 uA, twice the sink
 of the second stage} 6200 -470 0 0 0.2 0.2 {}
+T {open while HOLD is high,
+when the gate is held and the
+floor has nothing to catch} 6200 -340 0 0 0.2 0.2 {}
 T {lifts PGATE at the floor;
 1 um long for low leakage
 onto the held gate} 6200 -210 0 0 0.2 0.2 {}
@@ -735,7 +738,8 @@ N 5980 -500 5980 -430 {lab=VDD}
 N 5980 -370 5980 30 {lab=FLOORB}
 N 5980 90 5980 300 {lab=VSS}
 N 6180 -500 6180 -430 {lab=VDD}
-N 6180 -370 6180 -230 {lab=PU}
+N 6180 -370 6180 -330 {lab=PU}
+N 6180 -270 6180 -230 {lab=PH}
 N 6180 -170 6180 -100 {lab=PGATE}
 C {sky130_fd_pr/pfet_01v8.sym} 5460 -380 0 0 {name=MGR
 W=0.6
@@ -902,7 +906,23 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 6180 -300 3 0 {name=l1023 sig_type=std_logic lab=PU}
+C {devices/lab_pin.sym} 6180 -350 3 0 {name=l1023 sig_type=std_logic lab=PU}
+C {sky130_fd_pr/pfet_01v8.sym} 6160 -300 0 0 {name=MPH
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 6140 -300 0 0 {name=l1029 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 6180 -250 3 0 {name=l1031 sig_type=std_logic lab=PH}
+C {devices/lab_pin.sym} 6180 -300 0 1 {name=l1030 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 6140 -200 0 0 {name=l1024 sig_type=std_logic lab=FLOORB}
 C {devices/lab_pin.sym} 6180 -200 0 1 {name=l1025 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 6180 -100 0 1 {name=l1026 sig_type=std_logic lab=PGATE}
