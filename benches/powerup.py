@@ -297,7 +297,7 @@ def main():
         link.unlink()
     link.symlink_to(SAR_VVP)
 
-    # records outside sign-off
+    # two supply dips after a power-up
     if options.dip is not None:
         print_figures(dips(env, folder, vdd, temp, options.dip))
         return

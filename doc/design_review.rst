@@ -245,3 +245,101 @@ runs. The SAR, the extracted layout and mismatch at ff were not part of that rev
        is in ``make supply-dip``. Each bench takes its logic floor from its own copy of the reset gate,
        because that floor moves with the ramp rate.
      - ``reset``, ``reset_fast`` and ``make supply-dip``.
+
+Review of the curvature correction and the safe pin
+---------------------------------------------------
+
+Before the curvature correction was built, the signed-off design was reviewed with runs of its own (W1 to
+W7), and the plan of the correction and the pin's protection was reviewed on paper (P1, P4 and P5; P2 and
+P3 concern a power-down mode that is not built yet). The figures of the fixes come from the runs named,
+on the circuits of the commit that carries this file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - W1
+     - In a dip to 1.2 V VREF peaked at 1.691, 1.525 and 0.914 V at tt, ss_cold and ff_hot, and on a 1 ms
+       ramp at ss_cold it reached 1.305 V before RST_N was released. The loop drives PGATE low while the
+       supply is short, and the mirrors then run fully on.
+     - blocker
+     - A replica of the mirrors in the amplifier's output cell floors PGATE with a limited current and
+       stops the core kick there, so the circuit itself bounds the gate. A shunt in the filter holds VREF
+       at VSS until about 9 us after both flags are good again. VREF peaks at 0.8006 to 0.8019 V in the dips and
+       at 0.8000 to 0.8014 V on the 1 ms ramp.
+     - ``dip`` (row dip_vref_peak), ``startup`` (row vref_peak), fault pin_shunt_off, ``make supply-dip``
+       and ``make slow-ramp``
+   * - W2
+     - In the same dip at tt VREF left its 0.5 percent band 0.38 us after the dip began and READY fell only
+       at 1.64 us, with VREF at 0.690 V.
+     - major
+     - The supply comparator now runs at 1 uA with 0.42/8 um loads, and a 200 fF capacitor from VDD to VE2
+       carries a fast fall ahead of the divider. READY is high outside the band for at most 0.38
+       us.
+     - ``dip`` (row dip_ready_false)
+   * - W3
+     - Over 20 seeds at ff_hot the detector released at 1.4454 to 1.5277 V, one seed below 1.45 V.
+     - major
+     - The divider and the hysteresis unit were resized to centre the release, and the faster comparator
+       keeps it in place. Over 20 seeds the release runs from 1.490 to 1.543 V at tt, 1.507 to 1.555 V at ss_cold and 1.470 to 1.528 V at ff_hot.
+     - ``make reset-seeds`` at tt, ss_cold and ff_hot
+   * - W4
+     - ``dac_endpoints`` took its step from the DAC's own end points, so the spans below and above zero
+       always added up to 31 steps, and a DAC of half-size units passed.
+     - major
+     - Rows dac_low_reach and dac_high_reach bound the offset that codes 0 and 31 move away from zero, at
+       least 4.6 mV each (four sigma of the untrimmed offset at ss_cold). The reach is 6.3 to 7.0 mV.
+     - ``dac_endpoints`` (rows dac_low_reach and dac_high_reach)
+   * - W5
+     - The model took VOUT, VBE, dVBE and the resistances from the core's own sweep, so with no offset it
+       returned the transistors' Vref by construction.
+     - major
+     - The model's core is built from fixtures of one pnp unit, one resistor unit and the mirrors at 27 C,
+       and nothing in its Vref(T) comes from the whole core at another temperature. It carries the
+       correction as a branch of its own.
+     - ``model`` (row model_agreement), ``tests/test_model.py``
+   * - W6
+     - The model's worst tc over 1000 draws at tt was 33.9 ppm/C, while 3 of 20 transistor seeds lay above
+       it, up to 44.2 ppm/C.
+     - minor
+     - Every device group is seeded at six temperatures, so its error changes with temperature as the
+       kit's does, and the DAC's step errors are drawn with the offset.
+     - ``make model-crossings`` and the spread at tt in ``doc/recorded_runs.rst``
+   * - W7
+     - At ff_hot the glitch at the end of calibration was 24 to 36 mV below mid-scale and 1 to 9 mV above,
+       which the documents described as growing with the distance from mid-scale. In 8 of 60 samples the
+       residual offset exceeded half a step.
+     - minor
+     - The cause was leakage of two pmos switch halves into the floating Miller capacitor and the held
+       PGATE. Both are now standard 0.5 um devices, and codes 13 to 19 at ff_hot gave 0.5 to 4.8 mV in
+       runs with an offset placed in the amplifier, made when the fix went in. The
+       residual above half a step comes from searching at the uncalibrated loop's current, and it is
+       explained in ``doc/failures.rst``.
+     - ``powerup`` figure hold_glitch_mv, ``doc/failures.rst``
+   * - P1
+     - A correction fed into VA and VB through resistors adds low-impedance paths to both nodes, costs
+       about 3.7 dB of loop gain and raises the gain from offset to Vref to about 12 mV per mV.
+     - major
+     - The correction current is held across R4 by a forcing amplifier of its own, and matched nmos
+       copies sink it equally from VA and VB, so both nodes see only high impedances. The gain from
+       offset to Vref fell from about 7.55 to about 7.0 mV per mV. Loop DC gain is at least 72.3 dB.
+     - ``loop`` (rows loop_dc_gain and loop_phase_margin), ``powerup`` over 20 seeds (row vref_trimmed)
+   * - P4
+     - A dip to 1.2 V and straight back is below the detector's falling threshold for about 0.7 us, shorter
+       than the detector's delay, so no flag sees it while the loop drives PGATE down.
+     - major
+     - The gate floor (W1) bounds PGATE without the detector, and the dip bench runs a dip straight back
+       and one held for 10 us in the same transient.
+     - ``dip`` (rows dip_vref_peak and dip_ready_false)
+   * - P5
+     - Shallow fast dips that stay above the detector's threshold move VREF out of its 0.5 percent band
+       for about a microsecond, and no practical flag follows that.
+     - minor
+     - Treated as the line-transient response, recorded for steps between 1.98 and 1.62 V with 1 us edges
+       (14.3 to 16.4 mV at the three corners) and given in the datasheet.
+     - ``make line-step``

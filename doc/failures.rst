@@ -267,6 +267,10 @@ Residual offset above half a step
   each part's own. In those 30 seeds the search, run on the DC balance of each code, always ended on the
   nearest code, so the DAC's own mismatch was not the cause, and at 85 C the leakage into the held PGATE
   (above) added to it.
+  In the sign-off run after the curvature correction, seeds 11 and 13 at tt (codes 7 and 24) ended a whole
+  step from the nearest code, with 0.436 mV of residual, which takes seed 13 to 26.2 ppm/C against the 25
+  ppm/C stretch row. A whole step is more than the mechanism above explains, and the cause was not found.
+  Seed 13 gave the same code with and without the new switch of the gate floor.
 
 Gate floor too close to the running level
   The replica that sets the floor on PGATE must stay below PGATE's running level at every corner and
@@ -297,3 +301,26 @@ Supply flag too slow for READY
   a supply step from 1.98 to 1.62 V then tripped RST_N at tt and ss_cold. The tail is now 1 uA and the
   loads 0.42/8 um, with the second stage scaled to keep the balance point, and RST_N falls 0.71 us into
   the dip at ff_hot with the release unmoved.
+
+Seeded amplifier fixtures on a transient operating point
+  Some seeded amplifier fixtures of the model bench (seed 30 at tt) found no operating point at -40 C,
+  and ngspice's transient fallback left the start-up's DLY node at 0.89 V and PROTECT at 0.82 V, which
+  is no state of the circuit. The amplifier's own gate node reaches DC only through the closed loop
+  switch. Each fixture now guesses that node 20 mV below the core's gate, sweeps upward from -40 C, and
+  allows 400 Newton iterations.
+
+Model bench stopped on the faulted circuit at ff_hot
+  In the copy with the bit-4 fault, one point of the whole circuit's temperature sweep at ff_hot needed
+  true gmin stepping after dynamic gmin stepping failed, and the power-up bench's patterns stopped the
+  run. The model bench now runs that sweep under its own patterns, which still refuse the transient
+  fallback and failed source stepping and still check CORE_OK.
+
+Gate floor tripped in the search
+  Over 20 seeds at ss_cold, 2 power-ups never raised READY. In seed 8 the floor comparator fell about
+  0.26 us after the SAR set bit 3, with PGATE steady at 0.303 V, and the floor's pull-up lifted the held
+  gate by about 50 mV. The mirrors starved, VA fell to 0.61 V, CORE_OK fell and reset the SAR, and the same
+  happened at every retry. PGATE did not move before the trip, so the disturbance came through the
+  comparator or its replica, and its path was not traced further. At ss_cold the replica sits only about
+  50 mV below PGATE. The pull-up now passes through a switch that is open while HOLD is high, since the
+  gate is held then and the loop cannot drive it down. The run also showed that ngspice's compatibility
+  mode matters here: the same deck without ``ngbehavior=hsa`` raised READY.
