@@ -477,16 +477,10 @@ def circuit_sweep(env, folder, vdd, code):
     """The whole circuit at a held code over temperature, in the power-up bench's own deck.
 
     It runs under the model's failure patterns, because at ff a point can need true gmin stepping after
-    dynamic gmin stepping gives up. The sweep is then still checked for a resting start-up.
+    dynamic gmin stepping gives up. The power-up bench still checks the sweep for a resting start-up.
     """
-    run(folder, "sweep", powerup.sweep_deck(env, vdd, code, [TOLERANCE]))
-    inner = powerup.INNER
-    data = measure.read_wrdata(folder / "sweep.txt", ["v(vref)", f"v({inner}.va)", f"v({inner}.vb)",
-                                                      f"v({inner}.core_ok)"])
-    resting = data[f"v({inner}.core_ok)"] > 0.9 * vdd
-    if not resting.all():
-        raise BenchError(f"CORE_OK is low at {data['scale'][~resting][0]:g} C in the circuit sweep")
-    return data["scale"], data["v(vref)"]
+    _, temps, vref = powerup.sweep(env, folder, vdd, code, [TOLERANCE], FAILURES)
+    return temps, vref
 
 
 # amplifier fixtures

@@ -156,8 +156,8 @@ def powerup(env, folder, name, vdd, temp, probes=PROBES):
     }
 
 
-def sweep(env, folder, vdd, code, options=()):
-    ngspice(folder, "sweep", sweep_deck(env, vdd, code, options))
+def sweep(env, folder, vdd, code, options=(), failures=FAILURES):
+    ngspice(folder, "sweep", sweep_deck(env, vdd, code, options), failures)
     data = measure.read_wrdata(folder / "sweep.txt", ["v(vref)", f"v({INNER}.va)", f"v({INNER}.vb)",
                                                       f"v({INNER}.core_ok)"])
     temps, vref = data["scale"], data["v(vref)"]

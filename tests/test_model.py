@@ -717,7 +717,7 @@ def wrdata(path, temps, columns):
 
 
 def test_circuit_sweep_reads_vref_and_refuses_a_kicking_start_up(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "run", lambda folder, name, deck: None)
+    monkeypatch.setattr(bench.powerup, "ngspice", lambda folder, name, deck, failures: None)
     monkeypatch.setattr(bench.powerup, "sweep_deck", lambda env, vdd, code, options: "")
     temps = bench.sweep_temperatures()
     vref = 0.8 + 1e-5 * (temps - 27)
