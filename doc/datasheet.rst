@@ -416,7 +416,8 @@ Known limits
   at the corners (powerup, ``hold_glitch_mv``) and by up to 5.9 mV over the seeds at ss_cold and
   ff_hot (``make corner-seeds``). It settles before READY rises.
 - The output noise misses the 100 uV stretch row, and the curvature correction added about a quarter of
-  the noise power. ngspice has no periodic noise analysis and its devices are silent in transient, so both
+  the noise power (a ``.noise`` run at tt with its per-device summary, outside CI, schematic with the core
+  extracted). ngspice has no periodic noise analysis and its devices are silent in transient, so both
   noise figures come from ``.noise`` of the reference at rest with the calibration done. They leave out the
   noise folded by the clock and the SAR's switching. The model's figure (221.5 uV at tt) lies 12 percent
   above that of the whole circuit (197 uV), and it treats the gain from the amplifier's input noise to

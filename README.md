@@ -85,7 +85,8 @@ at tt. When the loop closes at the end of calibration, VOUT leaves its path to t
 and 2.8 mV at the three corners (`hold_glitch_mv`, with no row). The glitch used to grow for codes below
 mid-scale at ff_hot (24 to 36 mV for codes 13 to 15), because two pmos switch halves leaked into the
 floating Miller capacitor and the held PGATE at 85 C. Those halves are now standard 0.5 um devices, and
-codes 13 to 19 with an offset placed in the amplifier at ff_hot give 0.5 to 4.8 mV. The supply current at
+codes 13 to 19 with an offset placed in the amplifier at ff_hot gave 0.5 to 4.8 mV (power-up runs on the
+schematic with the core extracted, outside CI, made when that fix went in). The supply current at
 ss_cold and ff_hot is given for reference, since the row applies at tt.
 
 The stretch row on the seeds' temperature coefficient is missed by one seed. Seed 13 ends its search on
@@ -96,7 +97,8 @@ nearest code (`doc/failures.rst`), and that is not fixed.
 The curvature correction brought the temperature coefficient from 20.6, 21.7 and 19.6 ppm/C to 1.3, 4.2
 and 4.1 ppm/C at the three corners. It costs about 2 uA of supply current (the reference draws 35.7 uA at
 tt, 32.8 uA before the correction, the pin's protection and the faster supply flag) and about a quarter of
-the noise power. A `.noise` run of the reference at tt attributes 97 uV of the 197 uV to the correction (92
+the noise power. A `.noise` run of the noise bench's circuit at tt with its per-device summary (outside CI,
+schematic with the core extracted) attributes 97 uV of the 197 uV to the correction (92
 uV to its copies and forcing amplifier, 30 uV to Q3 and 10 uV to R4), 94 uV to Q1, 85 uV to the mirrors,
 79 uV to the amplifier's input pair and load mirror and 51 uV to the core's resistors. The noise bench gave
 150 uV before the correction.
@@ -108,10 +110,12 @@ The pin is safe through supply events. While the supply is short the loop drives
 mirrors would run fully on when it returns. A replica of the mirrors in the amplifier's output cell floors
 PGATE with a limited current, so the circuit itself bounds the gate even in a dip too short for any flag.
 A shunt in the filter holds VREF at VSS until about 9 us after both flags are good again. VREF then peaks
-at 0.8019 V over two dips to 1.2 V and at 0.8014 V on a 1 ms ramp (1.691 and 1.305 V before). The supply
+at 0.8019 V over two dips to 1.2 V and at 0.8014 V on a 1 ms ramp, against 1.691 and 1.305 V in the same
+dip and in `make slow-ramp` before the change. The supply
 comparator runs at 1 uA with a feed-forward capacitor to its divider node, and READY falls within 0.38 us
 of Vref leaving its band. Supply steps between 1.98 and 1.62 V with 1 us edges stay above the detector's
-threshold and move Vref by up to 16.4 mV (`make line-step`), which is the reference's line-transient
+threshold and move Vref by up to 16.4 mV (`make line-step`, schematic with the core extracted), which is
+the reference's line-transient
 response and no flag follows.
 
 The model describes the reference by its own device equations: Vref is R2 times the mirror ratio times
