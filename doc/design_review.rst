@@ -280,7 +280,7 @@ on the circuits of the commit that carries this file.
      - major
      - The supply comparator now runs at 1 uA with 0.42/8 um loads, and a 200 fF capacitor from VDD to VE2
        carries a fast fall ahead of the divider. READY is high outside the band for at most 0.38
-       us.
+       us in those dips.
      - ``dip`` (row dip_ready_false)
    * - W3
      - Over 20 seeds at ff_hot the detector released at 1.4454 to 1.5277 V, one seed below 1.45 V.

@@ -112,10 +112,11 @@ PGATE with a limited current, so the circuit itself bounds the gate even in a di
 A shunt in the filter holds VREF at VSS until about 9 us after both flags are good again. VREF then peaks
 at 0.8019 V over two dips to 1.2 V and at 0.8014 V on a 1 ms ramp, against 1.691 and 1.305 V in the same
 dip and in `make slow-ramp` before the change. The supply
-comparator runs at 1 uA with a feed-forward capacitor to its divider node, and READY falls within 0.38 us
-of Vref leaving its band. Supply steps between 1.98 and 1.62 V with 1 us edges stay above the detector's
-threshold and move Vref by up to 16.4 mV (`make line-step`, schematic with the core extracted), which is
-the reference's line-transient
+comparator runs at 1 uA with a feed-forward capacitor to its divider node, and in the dips to 1.2 V READY
+falls within 0.38 us of Vref leaving its band. A shallower brown-out, such as one to 1.4 V with 1 us edges
+at ff_hot, trips the detector later and leaves READY high for longer with Vref out of its band. Supply
+steps between 1.98 and 1.62 V with 1 us edges stay above the detector's threshold and move Vref by up
+to 16.4 mV (`make line-step`, schematic with the core extracted), which is the reference's line-transient
 response and no flag follows.
 
 The model describes the reference by its own device equations: Vref is R2 times the mirror ratio times
