@@ -95,6 +95,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: deps all test
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:

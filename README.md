@@ -162,7 +162,9 @@ Magic, netgen, KLayout, Icarus Verilog 13, Yosys with its slang front end, OpenR
 OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3.11 with numpy and pytest (and matplotlib for
 `make datasheet`), and
 `signoff`, the sign-off tool that judges every row of the specification. The last line of `signoff run` is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
+in `signoff/pending`, which also holds the two missed stretch rows (noise and the seeds' temperature
+coefficient) with their figures; `make check` prints it before the sign-off runs.
 
 Two commands do all the set-up on a fresh machine:
 
